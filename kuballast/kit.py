@@ -1,0 +1,347 @@
+"""Kit dimensions from the PDK"""
+
+import json
+import math
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, fields
+from decimal import Decimal
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+DEFAULT_KIT = "ihp-sg13g2"
+DEFAULT_REFERENCE = "sg13g2_inv_1"
+CHECK_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+RAIL_LAYER = "Metal1"
+
+STDCELL_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+STDCELL_GDS = Path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+RULES_JSON = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+LAYER_PROPERTIES = Path("libs.tech/klayout/tech/sg13g2.lyp")
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class RowGeometry:
+    site: str
+    site_width: float
+    row_height: float
+    vss_rail: tuple[float, float]
+    vdd_rail: tuple[float, float]
+
+
+@dataclass(frozen=True)
+class RowEdges:
+    # well and implant tuples hold the overhang past x=0 and x=W, then y0 and y1
+    nwell: tuple[float, float, float]
+    psd_pmos: tuple[float, float, float]
+    psd_tie: tuple[float, float, float]
+    tie_vss: tuple[float, float]
+    tie_vdd: tuple[float, float]
+    tie_contact_size: float
+    tie_contact_pitch: float
+    tie_contact_offset: float
+
+
+def kit_dir(kit: str = DEFAULT_KIT) -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit folder cannot be found")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit folder {path} does not exist")
+    return path
+
+
+def _kit_file(kit: str, override, relative: Path) -> str:
+    return str(Path(override) if override is not None else kit_dir(kit) / relative)
+
+
+def _read_text(path: str) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error.strerror}") from None
+
+
+# LEF
+
+@lru_cache(maxsize=None)
+def _lef_text(path: str) -> str:
+    return re.sub(r"#[^\n]*", "", _read_text(path))
+
+
+def _lef_block(text: str, kind: str, name: str, where: str) -> str:
+    # match only block headers, never the one-line "SITE name ;" inside a MACRO
+    header = re.search(rf"^[ \t]*{kind}[ \t]+{re.escape(name)}[ \t]*$", text, re.M)
+    if header is None:
+        raise KitError(f"{kind} {name} is missing in {where}")
+    end = re.compile(rf"^[ \t]*END[ \t]+{re.escape(name)}[ \t]*$", re.M).search(text, header.end())
+    if end is None:
+        raise KitError(f"{kind} {name} in {where} has no END {name}")
+    return text[header.end():end.start()]
+
+
+def _lef_statements(block: str) -> list[list[str]]:
+    # drop block headers and END lines because they carry no semicolon
+    kept = [line for line in block.splitlines()
+            if ";" in line or line.split()[:1] not in (["END"], ["PORT"], ["OBS"], ["PIN"])]
+    return [statement.split() for statement in " ".join(kept).split(";") if statement.split()]
+
+
+def _lef_numbers(statement, picks, what: str, where: str) -> list[float]:
+    try:
+        return [float(statement[k]) for k in picks]
+    except (IndexError, ValueError):
+        raise KitError(f"{what} in {where} is not a valid statement: {' '.join(statement)}") from None
+
+
+def _lef_size(block: str, what: str, where: str) -> tuple[float, float]:
+    for statement in _lef_statements(block):
+        if statement[0] == "SIZE":
+            if len(statement) != 4 or statement[2] != "BY":
+                raise KitError(f"SIZE of {what} in {where} is not 'SIZE w BY h'")
+            width, height = _lef_numbers(statement, (1, 3), f"SIZE of {what}", where)
+            return width, height
+    raise KitError(f"{what} in {where} has no SIZE")
+
+
+def _lef_rail(macro: str, cell: str, pin: str, width: float, where: str) -> tuple[float, float]:
+    rails, current_layer = set(), None
+    for statement in _lef_statements(_lef_block(macro, "PIN", pin, f"MACRO {cell} of {where}")):
+        if statement[0] == "LAYER":
+            current_layer = statement[1:2]
+        elif statement[0] == "RECT" and current_layer == [RAIL_LAYER]:
+            x0, y0, x1, y1 = _lef_numbers(statement, (1, 2, 3, 4), f"RECT of pin {pin}", where)
+            if min(x0, x1) == 0 and max(x0, x1) == width:
+                rails.add((min(y0, y1), max(y0, y1)))
+    if len(rails) != 1:
+        raise KitError(f"pin {pin} of {cell} in {where} has {len(rails)} {RAIL_LAYER} rails "
+                       f"spanning 0..{width}, expected exactly one")
+    return rails.pop()
+
+
+@lru_cache(maxsize=None)
+def _macro_size(path: str, cell: str) -> tuple[float, float]:
+    return _lef_size(_lef_block(_lef_text(path), "MACRO", cell, path), f"MACRO {cell}", path)
+
+
+@lru_cache(maxsize=None)
+def _row_geometry(path: str, reference: str) -> RowGeometry:
+    text = _lef_text(path)
+    macro = _lef_block(text, "MACRO", reference, path)
+
+    # take the site named by the reference cell
+    sites = [s[1] for s in _lef_statements(macro) if s[:1] == ["SITE"] and len(s) == 2]
+    if len(sites) != 1:
+        raise KitError(f"MACRO {reference} in {path} names no single SITE")
+    site_width, row_height = _lef_size(_lef_block(text, "SITE", sites[0], path), f"SITE {sites[0]}", path)
+
+    width, _ = _macro_size(path, reference)
+    return RowGeometry(site=sites[0], site_width=site_width, row_height=row_height,
+                       vss_rail=_lef_rail(macro, reference, "VSS", width, path),
+                       vdd_rail=_lef_rail(macro, reference, "VDD", width, path))
+
+
+def row_geometry(kit: str = DEFAULT_KIT, reference: str = DEFAULT_REFERENCE, lef_path=None) -> RowGeometry:
+    return _row_geometry(_kit_file(kit, lef_path, STDCELL_LEF), reference)
+
+
+# DRC rules and layer map
+
+@lru_cache(maxsize=None)
+def _rules(path: str) -> dict:
+    try:
+        rules = json.loads(_read_text(path))["drc_rules"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        rules = None
+    if not isinstance(rules, dict):
+        raise KitError(f"{path} has no 'drc_rules' table")
+    return rules
+
+
+def rule(name: str, kit: str = DEFAULT_KIT, json_path=None) -> float:
+    path = _kit_file(kit, json_path, RULES_JSON)
+    rules = _rules(path)
+    if name not in rules:
+        raise KitError(f"rule {name} is missing in {path}")
+    value = rules[name]
+
+    # reject booleans too, because Python counts them as integers
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise KitError(f"rule {name} in {path} is not a number: {value!r}")
+    return float(value)
+
+
+@lru_cache(maxsize=None)
+def _layer_map(path: str) -> dict:
+    try:
+        root = ElementTree.fromstring(_read_text(path))
+    except ElementTree.ParseError as error:
+        raise KitError(f"{path} is not a valid layer properties file: {error}") from None
+    layers = {}
+    for entry in root.iter():
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or source is None:
+            continue
+
+        # drop the "@1" layout index suffix
+        match = re.fullmatch(r"(?:\S+\s+)?(\d+)/(\d+)(?:@\d+)?", source.strip())
+        parsed = (int(match.group(1)), int(match.group(2))) if match else source.strip()
+        if layers.setdefault(name.strip(), parsed) != parsed:
+            raise KitError(f"layer {name} has two sources in {path}")
+    return layers
+
+
+def layer(name: str, kit: str = DEFAULT_KIT, lyp_path=None) -> tuple[int, int]:
+    path = _kit_file(kit, lyp_path, LAYER_PROPERTIES)
+    source = _layer_map(path).get(name)
+    if not isinstance(source, tuple):
+        raise KitError(f"layer {name} is missing in {path}" if source is None
+                       else f"layer {name} in {path} has no layer/datatype source: {source}")
+    return source
+
+
+# GDS
+
+@lru_cache(maxsize=None)
+def _layout(path: str) -> db.Layout:
+    if not Path(path).is_file():
+        raise KitError(f"cannot read {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    return layout
+
+
+def gds_dbu(kit: str = DEFAULT_KIT, gds_path=None) -> float:
+    return _layout(_kit_file(kit, gds_path, STDCELL_GDS)).dbu
+
+
+def _cell(path: str, name: str) -> db.Cell:
+    cell = _layout(path).cell(name)
+    if cell is None:
+        raise KitError(f"cell {name} is missing in {path}")
+    return cell
+
+
+@lru_cache(maxsize=None)
+def _find_boundary(lef: str, gds: str, lyp: str, reference: str) -> tuple[int, int]:
+    cell = _cell(gds, reference)
+    layout = cell.layout()
+    width, height = _macro_size(lef, reference)
+    outline = db.DBox(0, 0, width, height).to_itype(layout.dbu)
+
+    # keep layers whose only shape is the LEF outline
+    found = []
+    for index in layout.layer_indexes():
+        shapes = list(cell.shapes(index).each())
+        if len(shapes) == 1 and shapes[0].is_box() and shapes[0].box == outline:
+            info = layout.get_info(index)
+            found.append((info.layer, info.datatype))
+    if len(found) != 1:
+        raise KitError(f"{len(found)} layers of {reference} in {gds} hold only the "
+                       f"{width} x {height} outline of {lef}, expected exactly one")
+    if found[0] not in _layer_map(lyp).values():
+        raise KitError(f"boundary layer {found[0][0]}/{found[0][1]} is not named in {lyp}")
+    return found[0]
+
+
+def boundary_layer(kit: str = DEFAULT_KIT, reference: str = DEFAULT_REFERENCE) -> tuple[int, int]:
+    return _find_boundary(_kit_file(kit, None, STDCELL_LEF), _kit_file(kit, None, STDCELL_GDS),
+                          _kit_file(kit, None, LAYER_PROPERTIES), reference)
+
+
+def _boxes(cell, source, name: str, path: str) -> list[db.Box]:
+    index = cell.layout().find_layer(*source)
+
+    # merge duplicate shapes and keep only rectangles
+    region = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    if region.is_empty():
+        raise KitError(f"cell {cell.name} in {path} has no {name} ({source[0]}/{source[1]}) shapes")
+    return [polygon.bbox() for polygon in region.each() if polygon.is_box()]
+
+
+def _measure(cell, sources: dict, path: str) -> RowEdges:
+    where, layout = f"cell {cell.name} of {path}", cell.layout()
+
+    def um(value) -> float:
+        return float(Decimal(round(value)) * Decimal(str(layout.dbu)))
+
+    def only(boxes, what: str) -> db.Box:
+        if len(boxes) != 1:
+            raise KitError(f"{where} has {len(boxes)} {what}, expected exactly one")
+        return boxes[0]
+
+    def overhang(box: db.Box, name: str) -> tuple[float, float, float]:
+        if -box.left != box.right - width:
+            raise KitError(f"{name} in {where} overhangs the two sides unequally")
+        return um(-box.left), um(box.bottom), um(box.top)
+
+    def strip(name: str, y: int) -> db.Box:
+        return only([box for box in boxes[name] if box.bottom <= y <= box.top], f"{name} boxes at y={um(y)}")
+
+    # move the boundary box to the origin
+    outline = only(_boxes(cell, sources["boundary"], "boundary", path), "boundary boxes")
+    width, height = outline.width(), outline.height()
+    shift = db.Trans(-outline.left, -outline.bottom)
+    boxes = {name: [box.transformed(shift) for box in _boxes(cell, source, name, path)]
+             for name, source in sources.items() if name != "boundary"}
+
+    # pick the wells, implants and ties by position
+    nwell = only(boxes["NWell.drawing"], "NWell.drawing boxes")
+    psd_tie = strip("pSD.drawing", 0)
+    psd_pmos = only([box for box in boxes["pSD.drawing"] if box != psd_tie], "pSD.drawing boxes over the PMOS")
+    ties = strip("Activ.drawing", 0), strip("Activ.drawing", height)
+    if any(tie.left != 0 or tie.right != width for tie in ties):
+        raise KitError(f"an Activ.drawing tie strip in {where} does not span the cell width")
+
+    # measure the contact rows along both tie strips
+    rows = set()
+    for tie in ties:
+        contacts = sorted((box for box in boxes["Cont.drawing"] if box.inside(tie)), key=lambda box: box.left)
+        sides = {box.width() for box in contacts} | {box.height() for box in contacts}
+        centres = [box.center().x for box in contacts]
+        pitches = {b - a for a, b in zip(centres, centres[1:])}
+        if len(contacts) < 2 or len(sides) != 1 or len(pitches) != 1:
+            raise KitError(f"contacts on the tie strip at y={um(tie.bottom)} in {where} "
+                           f"are not an even row of equal squares")
+        rows.add((sides.pop(), pitches.pop(), centres[0]))
+    if len(rows) != 1:
+        raise KitError(f"contact rows of the VSS and VDD ties in {where} differ")
+    (size, pitch, offset), = rows
+
+    return RowEdges(nwell=overhang(nwell, "NWell.drawing"), psd_pmos=overhang(psd_pmos, "pSD.drawing"),
+                    psd_tie=overhang(psd_tie, "pSD.drawing"),
+                    tie_vss=(um(ties[0].bottom), um(ties[0].top)), tie_vdd=(um(ties[1].bottom), um(ties[1].top)),
+                    tie_contact_size=um(size), tie_contact_pitch=um(pitch),
+                    tie_contact_offset=um(offset))
+
+
+@lru_cache(maxsize=None)
+def _row_edges(path: str, reference: str, sources: tuple) -> RowEdges:
+    edges = {name: _measure(_cell(path, name), dict(sources), path)
+             for name in dict.fromkeys((reference,) + CHECK_CELLS)}
+
+    # demand the same edges from every measured cell
+    first = edges[reference]
+    for name, other in edges.items():
+        differ = [f.name for f in fields(RowEdges) if getattr(other, f.name) != getattr(first, f.name)]
+        if differ:
+            raise KitError(f"{name} and {reference} in {path} differ in {', '.join(differ)}")
+    return first
+
+
+def row_edges(kit: str = DEFAULT_KIT, reference: str = DEFAULT_REFERENCE, gds_path=None) -> RowEdges:
+    sources = {name: layer(name, kit) for name in
+               ("NWell.drawing", "pSD.drawing", "Activ.drawing", "Cont.drawing")}
+    sources["boundary"] = boundary_layer(kit)
+    return _row_edges(_kit_file(kit, gds_path, STDCELL_GDS), reference, tuple(sources.items()))

@@ -1,0 +1,63 @@
+# kuballast
+
+kuballast is a cell library for the IHP SG13G2 process. It is planned to hold ballasted I/O driver blocks, the core-side row cells that drive them, and a four-bit bidirectional GPIO bank that uses every cell. Each cell is rebuilt from source on every run, and the command `signoff` judges the result.
+
+Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2. They predrive the gates of the output devices (PGATE and NGATE) and abut the kit's sg13g2_stdcell rows. Their transistor netlists are written by hand in CDL. lclayout generates the layout from that netlist, and a scripted klayout.db step completes it with implant fill, well extension, pin labels and the boundary. `kuballast.kit` reads the row geometry, the well and implant edges, the rule values and the layer numbers from the kit's files under `$PDK_ROOT`.
+
+The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
+
+## Requirements
+
+You need the following on the machine:
+
+- Debian with Python 3.11 (`python3.11`)
+- the ihp-sg13g2 kit at `$PDK_ROOT`
+- `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys` and `openroad` on `PATH`
+
+`signoff` is a tool that the project needs and does not ship. It judges the built cells against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names each open item with its reason.
+
+The virtual environment pins klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30.12 (Design review, section Measured facts that differ from the plan).
+
+## Building
+
+Build the library with:
+
+```
+make
+```
+
+This creates the virtual environment `.venv` with the pinned packages of `pyproject.toml`, writes the lclayout technology file into `build/`, generates every cell into `build/gds/`, and writes the LEF views into `build/lef/`. The committed copies of the LEF views live in `lef/`, and `make views` copies fresh ones there.
+
+lclayout routes each row cell from the placement committed beside its CDL (`cells/CELL.placement.json`), because its placer can choose differently from one run to the next. After you change a CDL, run `make placements` to let lclayout place the cell anew, and commit the placement with the CDL.
+
+Run the tests with:
+
+```
+make check
+```
+
+This runs the unit tests with pytest, rebuilds both cells from source, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+
+CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `views/` (LEF writer) |
+| `cells/` | hand-written CDL, one file a cell |
+| `lef/` | committed LEF views |
+| `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
+| `tests/` | pytest tests, with `cases/` for the project's own inputs and `fixtures/` for files taken from elsewhere |
+| `doc/` | user guide, design review and planned cells |
+
+`build/` holds every generated file and is not committed.
+
+## Cells
+
+| Cell | Function | Ports | Size | NMOS width | PMOS width |
+|---|---|---|---|---|---|
+| kuio_pre_nand2 | Y = !(A & B), drives PGATE | A B Y VDD VSS | 1.92 x 3.78 um (4 sites) | 0.95 um, in series | 1.2 um, in parallel |
+| kuio_pre_nor2 | Y = !(A \| B), drives NGATE | A B Y VDD VSS | 1.92 x 3.78 um (4 sites) | 0.8 um, in parallel | 1.2 um, in series |
+
+Both cells work on the core supply VDD with ground VSS. Each drives the wire to its GPIO slot and the input of a kuio_ls_up, so its transistors are wider than those of the kit's sg13g2_nand2_1 and sg13g2_nor2_1 (0.74 um NMOS and 1.12 um PMOS), in the same 7.26 um² outline. They are as wide as one finger can be in the row: the kit's pSD rules keep every gate 0.48 um from the rail edges and the NWell rules keep the NMOS 0.31 um below the well, which leaves at most 0.96 um for an NMOS and 1.24 um for a PMOS. The generator rejects a wider device.
