@@ -191,3 +191,47 @@ def test_placement_of_another_cell_fails(tmp_path):
     (cells / "kuio_pre_nor2.placement.json").write_text((CELLS / "kuio_pre_nand2.placement.json").read_text())
     with pytest.raises(generate.GenerateError, match="lclayout failed on kuio_pre_nor2"):
         generate.generate("kuio_pre_nor2", build=tmp_path / "build", cells_dir=cells)
+
+
+def test_rails_off_the_row_edges_fail(monkeypatch):
+    real = kit.row_geometry
+
+    # move the VSS rail up by 10 nm, so it is no longer centred on the row's edge
+    def shifted(kit_name=kit.DEFAULT_KIT, reference=kit.DEFAULT_REFERENCE, lef_path=None):
+        geometry = real(kit_name, reference, lef_path)
+        y0, y1 = geometry.vss_rail
+        return kit.RowGeometry(geometry.site, geometry.site_width, geometry.row_height,
+                               (y0 + 0.01, y1 + 0.01), geometry.vdd_rail)
+
+    monkeypatch.setattr(kit, "row_geometry", shifted)
+    with pytest.raises(techfile.TechError, match="mirror images|not centred"):
+        techfile.row_tech()
+
+
+def test_site_that_does_not_split_in_three_fails(monkeypatch):
+    real = kit.row_geometry
+
+    def odd_site(kit_name=kit.DEFAULT_KIT, reference=kit.DEFAULT_REFERENCE, lef_path=None):
+        geometry = real(kit_name, reference, lef_path)
+        return kit.RowGeometry(geometry.site, 0.47, geometry.row_height, geometry.vss_rail, geometry.vdd_rail)
+
+    monkeypatch.setattr(kit, "row_geometry", odd_site)
+    with pytest.raises(techfile.TechError, match="three even steps"):
+        techfile.row_tech()
+
+
+def test_poly_closing_that_would_change_a_gate_fails(tmp_path):
+    _raw_cell(tmp_path / "raw.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "raw.gds"))
+    cell = layout.cell("probe")
+    activ = layout.layer(*kit.layer("Activ.drawing"))
+    poly = layout.layer(*kit.layer("GatPoly.drawing"))
+
+    # two gates 0.1 um apart over one diffusion: closing would merge them
+    cell.shapes(activ).insert(db.DBox(0.2, 0.6, 1.1, 1.4))
+    cell.shapes(poly).insert(db.DBox(0.4, 0.4, 0.53, 1.6))
+    cell.shapes(poly).insert(db.DBox(0.63, 0.4, 0.76, 1.6))
+    layout.write(str(tmp_path / "raw.gds"))
+    with pytest.raises(finish.FinishError, match="change a gate"):
+        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
