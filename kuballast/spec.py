@@ -62,7 +62,7 @@ class Spec:
         raise SpecError(f"{self.path}: unknown limit '{name}'")
 
 
-def _number(path, where, table, key, required=True):
+def _value(path, where, table, key, kind, required):
     if key not in table:
         if required:
             raise SpecError(f"{path}: {where} has no '{key}'")
@@ -70,20 +70,19 @@ def _number(path, where, table, key, required=True):
     value = table[key]
 
     # reject bool explicitly, because it is a subclass of int
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if kind == "number" and (isinstance(value, bool) or not isinstance(value, (int, float))):
         raise SpecError(f"{path}: {where} '{key}' must be a number, got {value!r}")
-    return float(value)
+    if kind == "string" and not isinstance(value, str):
+        raise SpecError(f"{path}: {where} '{key}' must be a string, got {value!r}")
+    return float(value) if kind == "number" else value
+
+
+def _number(path, where, table, key, required=True):
+    return _value(path, where, table, key, "number", required)
 
 
 def _text(path, where, table, key, required=True):
-    if key not in table:
-        if required:
-            raise SpecError(f"{path}: {where} has no '{key}'")
-        return None
-    value = table[key]
-    if not isinstance(value, str):
-        raise SpecError(f"{path}: {where} '{key}' must be a string, got {value!r}")
-    return value
+    return _value(path, where, table, key, "string", required)
 
 
 def _tables(path, document, key):
