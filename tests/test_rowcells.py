@@ -62,8 +62,14 @@ def test_project_cells_read():
 
 @pytest.mark.parametrize("case, message", [
     ("garbled", "unreadable netlist"),
-    ("thick_oxide", "uses sg13_hv_nmos"),
+    ("thick_oxide", "is a sg13_hv_nmos"),
     ("no_pininfo", "no \\*.PININFO"),
+    ("pininfo_unknown_pin", "PININFO names C"),
+    ("pininfo_bad_direction", "direction 'X'"),
+    ("pininfo_missing_pin", "no direction for \\['Y'\\]"),
+    ("no_transistors", "has no transistors"),
+    ("resistor", "device 1 is a res"),
+    ("no_vss_port", "needs ports VDD and VSS"),
 ])
 def test_bad_netlists_fail(case, message):
     with pytest.raises(generate.GenerateError, match=message):
@@ -235,3 +241,56 @@ def test_poly_closing_that_would_change_a_gate_fails(tmp_path):
     layout.write(str(tmp_path / "raw.gds"))
     with pytest.raises(finish.FinishError, match="change a gate"):
         finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+
+
+def test_finish_fails_without_outline(tmp_path):
+    _raw_cell(tmp_path / "raw.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "raw.gds"))
+    layout.cell("probe").shapes(layout.layer(*kit.boundary_layer())).clear()
+    layout.write(str(tmp_path / "raw.gds"))
+    with pytest.raises(finish.FinishError, match="no outline"):
+        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+
+
+def test_finish_fails_on_wrong_row_height(tmp_path):
+    _raw_cell(tmp_path / "raw.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "raw.gds"))
+    outline = layout.cell("probe").shapes(layout.layer(*kit.boundary_layer()))
+    outline.clear()
+    outline.insert(db.DBox(0, 0, 1.28, 3.785).to_itype(layout.dbu))
+    layout.write(str(tmp_path / "raw.gds"))
+    with pytest.raises(finish.FinishError, match="outline height 3.785"):
+        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+
+
+def test_finish_fails_on_label_without_metal(tmp_path):
+    _raw_cell(tmp_path / "raw.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "raw.gds"))
+    texts = layout.cell("probe").shapes(layout.layer(*kit.layer("Metal1.text")))
+    for shape in list(texts.each()):
+        if shape.text.string == "A":
+            texts.erase(shape)
+    texts.insert(db.DText("A", 0.35, 2.9).to_itype(layout.dbu))
+    layout.write(str(tmp_path / "raw.gds"))
+    with pytest.raises(finish.FinishError, match="label A has no Metal1"):
+        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+
+
+@pytest.mark.parametrize("first, second", [("Act_b", "pSD_j"), ("pSD_j", "Act_b")])
+def test_offset_follows_the_larger_clearance(monkeypatch, first, second):
+    real_rule = kit.rule
+
+    # make one clearance larger than the other, in both orders
+    def rule(name, kit_name=kit.DEFAULT_KIT, json_path=None):
+        return {first: 0.60, second: 0.40}.get(name) or real_rule(name, kit_name, json_path)
+
+    monkeypatch.setattr(kit, "rule", rule)
+    tech = techfile.row_tech()
+    edges = kit.row_edges()
+    if first == "Act_b":
+        assert tech.um(tech.transistor_offset) == pytest.approx(edges.tie_vss[1] + 0.60)
+    else:
+        assert tech.um(tech.transistor_offset) == pytest.approx(edges.psd_tie[2] + 0.60)

@@ -49,6 +49,8 @@ def read_cdl(path: Path, cell: str) -> Schematic:
     if header is None:
         raise GenerateError(f"{path}: no .SUBCKT {cell}")
     ports = header.group(1).split()
+    if not {"VDD", "VSS"} <= set(ports):
+        raise GenerateError(f"{path}: {cell} needs ports VDD and VSS")
 
     # take pin directions from the CDL's PININFO line
     info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text[header.end():], re.IGNORECASE | re.MULTILINE)
@@ -81,7 +83,7 @@ def read_cdl(path: Path, cell: str) -> Schematic:
     for device in circuit.each_device():
         model = device.device_class().name.lower()
         if model not in MODEL_KINDS:
-            raise GenerateError(f"{path}: M{device.name} uses {model}; row cells take {sorted(MODEL_KINDS)}")
+            raise GenerateError(f"{path}: device {device.name} is a {model}; row cells take {sorted(MODEL_KINDS)}")
         devices.append(Device("M" + device.name, model, device.parameter("W"), device.parameter("L")))
     if not devices:
         raise GenerateError(f"{path}: {cell} has no transistors")
@@ -108,6 +110,7 @@ def lclayout_netlist(source: Path, target: Path) -> None:
 
 
 def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, placement_in: Path | None) -> Path:
+    """Run lclayout on a netlist that lies in out_dir."""
     out_dir.mkdir(parents=True, exist_ok=True)
     log = out_dir / f"{cell}.lclayout.log"
     placement = out_dir / f"{cell}.placement.json"
@@ -128,8 +131,6 @@ def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, place
         "--placer", "meta", "--place-max-candidates", str(PLACE_CANDIDATES),
         "--route-max-iter", str(ROUTE_ITERATIONS), "--log", log.name,
     ]
-    if Path(netlist).parent.resolve() != out_dir.resolve():
-        raise GenerateError(f"{netlist}: the lclayout netlist must lie in {out_dir}")
 
     # fix the hash seed: lclayout iterates over sets of net names
     env = dict(os.environ, PYTHONHASHSEED="0")
@@ -150,8 +151,6 @@ def generate(cell: str, build: Path = Path("build"), cells_dir: Path = Path("cel
     build = Path(build)
     cdl = Path(cells_dir) / f"{cell}.cdl"
     schematic = read_cdl(cdl, cell)
-    if not {"VDD", "VSS"} <= set(schematic.ports):
-        raise GenerateError(f"{cdl}: {cell} needs ports VDD and VSS")
 
     tech_path = build / "rowcells" / "tech.py"
     tech = techfile.write(tech_path, kit_name)
