@@ -243,40 +243,49 @@ def test_poly_closing_that_would_change_a_gate_fails(tmp_path):
         finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
 
 
+def _edit_raw(path, edit):
+    # apply one change to the stand-in cell and write it back
+    layout = db.Layout()
+    layout.read(str(path))
+    edit(layout, layout.cell("probe"))
+    layout.write(str(path))
+
+
+def _finish_probe(tmp_path):
+    return finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+
+
 def test_finish_fails_without_outline(tmp_path):
     _raw_cell(tmp_path / "raw.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "raw.gds"))
-    layout.cell("probe").shapes(layout.layer(*kit.boundary_layer())).clear()
-    layout.write(str(tmp_path / "raw.gds"))
+    _edit_raw(tmp_path / "raw.gds", lambda layout, cell: cell.shapes(layout.layer(*kit.boundary_layer())).clear())
     with pytest.raises(finish.FinishError, match="no outline"):
-        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+        _finish_probe(tmp_path)
 
 
 def test_finish_fails_on_wrong_row_height(tmp_path):
+    def taller(layout, cell):
+        outline = cell.shapes(layout.layer(*kit.boundary_layer()))
+        outline.clear()
+        outline.insert(db.DBox(0, 0, 1.28, 3.785).to_itype(layout.dbu))
+
     _raw_cell(tmp_path / "raw.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "raw.gds"))
-    outline = layout.cell("probe").shapes(layout.layer(*kit.boundary_layer()))
-    outline.clear()
-    outline.insert(db.DBox(0, 0, 1.28, 3.785).to_itype(layout.dbu))
-    layout.write(str(tmp_path / "raw.gds"))
+    _edit_raw(tmp_path / "raw.gds", taller)
     with pytest.raises(finish.FinishError, match="outline height 3.785"):
-        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+        _finish_probe(tmp_path)
 
 
 def test_finish_fails_on_label_without_metal(tmp_path):
+    def move_label(layout, cell):
+        texts = cell.shapes(layout.layer(*kit.layer("Metal1.text")))
+        for shape in list(texts.each()):
+            if shape.text.string == "A":
+                texts.erase(shape)
+        texts.insert(db.DText("A", 0.35, 2.9).to_itype(layout.dbu))
+
     _raw_cell(tmp_path / "raw.gds")
-    layout = db.Layout()
-    layout.read(str(tmp_path / "raw.gds"))
-    texts = layout.cell("probe").shapes(layout.layer(*kit.layer("Metal1.text")))
-    for shape in list(texts.each()):
-        if shape.text.string == "A":
-            texts.erase(shape)
-    texts.insert(db.DText("A", 0.35, 2.9).to_itype(layout.dbu))
-    layout.write(str(tmp_path / "raw.gds"))
+    _edit_raw(tmp_path / "raw.gds", move_label)
     with pytest.raises(finish.FinishError, match="label A has no Metal1"):
-        finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "probe", ["A", "Y", "VDD", "VSS"])
+        _finish_probe(tmp_path)
 
 
 @pytest.mark.parametrize("first, second", [("Act_b", "pSD_j"), ("pSD_j", "Act_b")])
