@@ -21,6 +21,9 @@ STDCELL_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 STDCELL_GDS = Path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 RULES_JSON = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 LAYER_PROPERTIES = Path("libs.tech/klayout/tech/sg13g2.lyp")
+NGSPICE_MODELS = Path("libs.tech/ngspice/models")
+NGSPICE_OSDI = Path("libs.tech/ngspice/osdi")
+STDCELL_LIBERTY = Path("libs.ref/sg13g2_stdcell/lib")
 
 
 class KitError(Exception):
@@ -147,6 +150,11 @@ def _row_geometry(path: str, reference: str) -> RowGeometry:
     return RowGeometry(site=sites[0], site_width=site_width, row_height=row_height,
                        vss_rail=_lef_rail(macro, reference, "VSS", width, path),
                        vdd_rail=_lef_rail(macro, reference, "VDD", width, path))
+
+
+def macro_size(lef_path, cell: str) -> tuple[float, float]:
+    """Width and height of a MACRO in any LEF file."""
+    return _macro_size(str(lef_path), cell)
 
 
 def row_geometry(kit: str = DEFAULT_KIT, reference: str = DEFAULT_REFERENCE, lef_path=None) -> RowGeometry:
@@ -345,3 +353,38 @@ def row_edges(kit: str = DEFAULT_KIT, reference: str = DEFAULT_REFERENCE, gds_pa
                ("NWell.drawing", "pSD.drawing", "Activ.drawing", "Cont.drawing")}
     sources["boundary"] = boundary_layer(kit)
     return _row_edges(_kit_file(kit, gds_path, STDCELL_GDS), reference, tuple(sources.items()))
+
+
+# Simulation models
+
+@dataclass(frozen=True)
+class SpiceModels:
+    corner_libs: dict[str, Path]
+    osdi: tuple[Path, ...]
+
+
+def spice_models(kit: str = DEFAULT_KIT) -> SpiceModels:
+    models = kit_dir(kit) / NGSPICE_MODELS
+    libs = {name: models / f"corner{name}.lib" for name in ("MOSlv", "MOShv", "RES", "CAP")}
+    for path in libs.values():
+        if not path.is_file():
+            raise KitError(f"model library {path} does not exist")
+
+    # load every compiled model of the kit, as the kit's own ngspice set-up does
+    osdi = tuple(sorted((kit_dir(kit) / NGSPICE_OSDI).glob("*.osdi")))
+    if not osdi:
+        raise KitError(f"no compiled models (*.osdi) in {kit_dir(kit) / NGSPICE_OSDI}")
+    return SpiceModels(libs, osdi)
+
+
+def stdcell_liberty(process: str, vdd: float, temp: float, kit: str = DEFAULT_KIT) -> Path:
+    """The kit's sg13g2_stdcell Liberty file of a process corner, supply and temperature."""
+    names = {"tt": "typ", "ss": "slow", "ff": "fast"}
+    if process not in names:
+        raise KitError(f"the kit's standard cells have no Liberty file for process '{process}'")
+    temperature = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    name = f"sg13g2_stdcell_{names[process]}_{vdd:.2f}".replace(".", "p") + f"V_{temperature}C.lib"
+    path = kit_dir(kit) / STDCELL_LIBERTY / name
+    if not path.is_file():
+        raise KitError(f"the kit has no Liberty file {path}")
+    return path

@@ -1,0 +1,32 @@
+# Characterisation grid and thresholds
+
+# index by count: 5 input slews by 5 output loads for row cells
+SLEWS_NS = (0.01, 0.05, 0.15, 0.5, 1.5)
+LOADS_PF = (0.001, 0.01, 0.02, 0.05, 0.15)
+
+# Liberty thresholds, in percent of the supply
+DELAY_PCT = 50
+SLEW_LOWER_PCT = 20
+SLEW_UPPER_PCT = 80
+
+# the point that Verilog delays and datasheet headlines are taken at
+REFERENCE_SLEW_NS = 0.05
+REFERENCE_LOAD_PF = 0.01
+
+# simulated time around each input edge; the output must settle inside it
+EDGE_START_NS = 0.2
+EDGE_WINDOW_NS = 10.0
+SETTLED_FRACTION = 0.02
+
+# transient accuracy, checked against 1 ps fixed steps on kuio_pre_nand2
+STEP_NS = 0.001
+MAX_STEP_NS = 0.02
+TRANSIENT_OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16"
+
+# leakage is solved with a small gmin, so that gmin adds under 1 % of a 100 pW state
+LEAKAGE_OPTIONS = "gmin=1e-15"
+
+
+def full_ramp_ns(slew_ns: float) -> float:
+    """Time of a straight ramp from rail to rail whose thresholds are slew_ns apart."""
+    return slew_ns * 100.0 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)

@@ -1,0 +1,157 @@
+# Liberty tables for views and datasheets
+
+from __future__ import annotations
+
+import bisect
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+
+class LibertyReadError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: tuple[float, ...]
+    index_2: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+
+@dataclass
+class CellData:
+    name: str
+    area: float
+    leakage: float
+    leakage_states: dict[str, float] = field(default_factory=dict)
+    directions: dict[str, str] = field(default_factory=dict)
+    capacitance: dict[str, float] = field(default_factory=dict)
+    functions: dict[str, str] = field(default_factory=dict)
+    timing: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)
+    senses: dict[tuple[str, str], str] = field(default_factory=dict)
+    power: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)
+
+
+@dataclass
+class LibraryData:
+    path: Path
+    name: str
+    voltage: float
+    temperature: float
+    cells: dict[str, CellData]
+
+
+def _text(value) -> str:
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def _number(group, key: str, where: str) -> float:
+    value = group.get(key)
+    if value is None:
+        raise LibertyReadError(f"{where} has no {key}")
+    try:
+        return float(_text(value))
+    except ValueError:
+        raise LibertyReadError(f"{where}: {key} is not a number: {value}") from None
+
+
+def _index(group, templates: dict, key: str, where: str) -> tuple[float, ...]:
+    # fall back on the table's template, which may hold the index alone
+    source = group if group.get(key) is not None else templates.get(_text(group.args[0]) if group.args else "")
+    if source is None or source.get(key) is None:
+        raise LibertyReadError(f"{where}: no {key} in the table or its template")
+    return tuple(float(v) for v in source.get_array(key).flatten())
+
+
+def _table(group, templates: dict, where: str) -> Table:
+    try:
+        index_1 = _index(group, templates, "index_1", where)
+        index_2 = _index(group, templates, "index_2", where)
+        values = group.get_array("values")
+    except (KeyError, ValueError, TypeError, AssertionError, AttributeError) as error:
+        raise LibertyReadError(f"{where}: table is incomplete ({error})") from None
+    if values.shape != (len(index_1), len(index_2)):
+        raise LibertyReadError(f"{where}: values are {values.shape}, indices {len(index_1)} by {len(index_2)}")
+    return Table(index_1, index_2, tuple(tuple(float(v) for v in row) for row in values))
+
+
+def _cell(group, templates: dict) -> CellData:
+    name = _text(group.args[0])
+    where = f"cell {name}"
+    cell = CellData(name, _number(group, "area", where), _number(group, "cell_leakage_power", where))
+    for leak in group.get_groups("leakage_power"):
+        cell.leakage_states[_text(leak.get("when", ""))] = _number(leak, "value", f"{where} leakage_power")
+    for pin in group.get_groups("pin"):
+        pin_name = _text(pin.args[0])
+        direction = _text(pin.get("direction", ""))
+        cell.directions[pin_name] = direction
+        if direction == "input":
+            cell.capacitance[pin_name] = _number(pin, "capacitance", f"{where} pin {pin_name}")
+        if pin.get("function") is not None:
+            cell.functions[pin_name] = _text(pin["function"])
+        for timing in pin.get_groups("timing"):
+            key = (_text(timing["related_pin"]), pin_name)
+            cell.senses[key] = _text(timing.get("timing_sense", ""))
+            cell.timing[key] = {sub.group_name: _table(sub, templates, f"{where} {key[0]} to {pin_name} {sub.group_name}")
+                                for sub in timing.groups}
+        for power in pin.get_groups("internal_power"):
+            if power.get("related_pin") is None:
+                continue
+            key = (_text(power["related_pin"]), pin_name)
+            cell.power[key] = {sub.group_name: _table(sub, templates, f"{where} {key[0]} to {pin_name} {sub.group_name}")
+                               for sub in power.groups}
+    return cell
+
+
+@lru_cache(maxsize=None)
+def _load(path: str, stamp: float) -> LibraryData:
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise LibertyReadError(f"cannot read {path}: {error.strerror}") from None
+    except Exception as error:
+        raise LibertyReadError(f"{path} is not a readable Liberty file: {str(error)[:200]}") from None
+    templates = {_text(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
+                 for group in library.get_groups(kind) if group.args}
+    cells = {}
+    for group in library.get_groups("cell"):
+        cell = _cell(group, templates)
+        cells[cell.name] = cell
+    return LibraryData(Path(path), _text(library.args[0]), _number(library, "nom_voltage", path),
+                       _number(library, "nom_temperature", path), cells)
+
+
+def load(path) -> LibraryData:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyReadError(f"{path}: no such Liberty file")
+    return _load(str(path), path.stat().st_mtime)
+
+
+def cell(library: LibraryData, name: str) -> CellData:
+    if name not in library.cells:
+        raise LibertyReadError(f"{library.path} has no cell {name}")
+    return library.cells[name]
+
+
+def _bracket(index: tuple[float, ...], x: float, what: str) -> tuple[int, float]:
+    if not index[0] <= x <= index[-1]:
+        raise LibertyReadError(f"{what} {x:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
+    if len(index) == 1:
+        return 0, 0.0
+    k = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
+    return k, (x - index[k]) / (index[k + 1] - index[k])
+
+
+def lookup(table: Table, slew: float, load: float) -> float:
+    """Bilinear value of a table inside its index, as a timing tool reads it."""
+    i, u = _bracket(table.index_1, slew, "slew")
+    j, v = _bracket(table.index_2, load, "load")
+    if len(table.index_1) == 1 or len(table.index_2) == 1:
+        raise LibertyReadError("a table with a single index point cannot be interpolated")
+    a, b = table.values[i][j], table.values[i][j + 1]
+    c, d = table.values[i + 1][j], table.values[i + 1][j + 1]
+    return (1 - u) * (1 - v) * a + (1 - u) * v * b + u * (1 - v) * c + u * v * d
