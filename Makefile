@@ -12,9 +12,9 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells placements views test signoff check clean
+.PHONY: all cells extract characterize verilog placements views datasheets test signoff check clean
 
-all: cells
+all: verilog
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,13 +24,30 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(call timed,row cells,rm -rf build/rowcells build/gds build/lef && $(PY) -m kuballast.rowcells.generate $(ROW_CELLS))
 
+# write the netlists that signoff simulates, for the characteriser
+extract: cells
+	$(call timed,extraction,rm -rf build/extracted && signoff extract signoff/kuio.toml)
+
+characterize: extract
+	$(call timed,characterisation,rm -rf build/characterize build/lib && $(PY) -m kuballast.characterize $(ROW_CELLS))
+
+verilog: characterize
+	$(call timed,verilog,rm -rf build/verilog && $(PY) -m kuballast.views.verilog build/lib/kuio_tt.lib build/verilog \
+		$(foreach cell,$(ROW_CELLS),cells/$(cell).cdl))
+
 # let lclayout place the row cells anew and keep the placements in cells/
 placements: $(VENV)/installed
 	$(PY) -m kuballast.rowcells.generate --place $(ROW_CELLS)
 
-# copy freshly built views over the committed ones
-views: cells
+# copy freshly built views over the committed ones, and write the datasheets from them
+views: all
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	$(MAKE) --no-print-directory datasheets
+
+datasheets: $(VENV)/installed
+	$(PY) -m kuballast.datasheet $(ROW_CELLS)
 
 test: $(VENV)/installed
 	$(call timed,unit tests,$(PY) -m pytest -q)
@@ -40,7 +57,8 @@ signoff:
 	$(call timed,signoff run,signoff run signoff/kuio.toml > $(SIGNOFF_LOG) 2>&1; cat $(SIGNOFF_LOG); \
 		tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)')
 
-check: test cells
+check: all
+	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -174,3 +174,24 @@ def test_row_edges_of_unequal_cells_fail(tmp_path):
     path = write_case_gds(tmp_path / "unequal.gds", nand_nwell_top=4.5)
     with pytest.raises(kit.KitError, match="sg13g2_nand2_1 and sg13g2_inv_1 .* differ in nwell"):
         kit.row_edges(gds_path=path)
+
+
+def test_spice_models_and_liberty_of_the_kit():
+    models = kit.spice_models()
+    assert sorted(models.corner_libs) == ["CAP", "MOShv", "MOSlv", "RES"]
+    assert all(path.is_file() for path in models.corner_libs.values())
+    assert {path.name for path in models.osdi} >= {"psp103.osdi"}
+    assert kit.stdcell_liberty("tt", 1.2, 25).name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert kit.stdcell_liberty("ss", 1.08, 125).name == "sg13g2_stdcell_slow_1p08V_125C.lib"
+    assert kit.stdcell_liberty("ff", 1.32, -40).name == "sg13g2_stdcell_fast_1p32V_m40C.lib"
+
+
+def test_simulation_files_of_a_missing_kit_fail():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.spice_models("nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.stdcell_liberty("tt", 1.2, 25, "nokit")
+    with pytest.raises(kit.KitError, match="no Liberty file for process 'sf'"):
+        kit.stdcell_liberty("sf", 1.2, 25)
+    with pytest.raises(kit.KitError, match="has no Liberty file"):
+        kit.stdcell_liberty("tt", 1.3, 25)

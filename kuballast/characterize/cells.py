@@ -30,18 +30,20 @@ class CellSpec:
     kit_cell: str
 
 
-def _table(path: Path) -> dict:
+def read_table(path: Path) -> dict:
     try:
         with Path(path).open("rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
         raise CellError(f"{path}: file not found") from None
+    except OSError as error:
+        raise CellError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"{path}: not valid TOML ({error})") from None
 
 
 def load(name: str, table_path: Path, cdl_path: Path, lef_path: Path) -> CellSpec:
-    table = _table(table_path)
+    table = read_table(table_path)
     entry = table.get(name)
     if not isinstance(entry, dict):
         raise CellError(f"{table_path}: no table [{name}]")

@@ -18,13 +18,13 @@ EDGE_START_NS = 0.2
 EDGE_WINDOW_NS = 10.0
 SETTLED_FRACTION = 0.02
 
-# transient accuracy, checked against 1 ps fixed steps on kuio_pre_nand2
+# transient accuracy; a test compares these steps with 1 ps steps on kuio_pre_nand2
 STEP_NS = 0.001
 MAX_STEP_NS = 0.02
 TRANSIENT_OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16"
 
-# leakage is solved with a small gmin, so that gmin adds under 1 % of a 100 pW state
-LEAKAGE_OPTIONS = "gmin=1e-15"
+# solve leakage with small gmin and abstol, because a state may draw only tens of pA
+LEAKAGE_OPTIONS = "gmin=1e-15 abstol=1e-15 vntol=1e-9"
 
 
 def full_ramp_ns(slew_ns: float) -> float:

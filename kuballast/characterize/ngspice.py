@@ -80,6 +80,20 @@ def check_errors(text: str, where: str) -> None:
         raise SimulationError(f"{where}: ngspice reported: " + "; ".join(errors[:3]))
 
 
+def read(text: str, stdout: str, names, where: str) -> dict[str, float]:
+    """Values of a finished run; a missing value or any ngspice error fails it."""
+    try:
+        values = parse(stdout, names, where)
+    except SimulationError as error:
+        try:
+            check_errors(text, where)
+        except SimulationError as reported:
+            raise SimulationError(f"{error}; {str(reported)[len(where) + 2:]}") from None
+        raise
+    check_errors(text, where)
+    return values
+
+
 def run_one(run: Run) -> Result:
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice not found on PATH")
@@ -103,8 +117,7 @@ def run_one(run: Run) -> Result:
     where = f"{run.name} ({run.folder / 'ngspice.out'})"
     if result.returncode != 0:
         raise SimulationError(f"{where}: ngspice exited with {result.returncode}")
-    check_errors(text, where)
-    return Result(run.name, parse(result.stdout, run.names, where), seconds)
+    return Result(run.name, read(text, result.stdout, run.names, where), seconds)
 
 
 def workers() -> int:

@@ -41,7 +41,9 @@ class LibraryData:
     name: str
     voltage: float
     temperature: float
-    cells: dict[str, CellData]
+    groups: dict = field(repr=False)
+    templates: dict = field(repr=False)
+    cells: dict[str, CellData] = field(default_factory=dict)
 
 
 def _text(value) -> str:
@@ -58,22 +60,26 @@ def _number(group, key: str, where: str) -> float:
         raise LibertyReadError(f"{where}: {key} is not a number: {value}") from None
 
 
-def _index(group, templates: dict, key: str, where: str) -> tuple[float, ...]:
+def _index(group, templates: dict, key: str) -> tuple[float, ...]:
     # fall back on the table's template, which may hold the index alone
     source = group if group.get(key) is not None else templates.get(_text(group.args[0]) if group.args else "")
     if source is None or source.get(key) is None:
-        raise LibertyReadError(f"{where}: no {key} in the table or its template")
+        return ()
     return tuple(float(v) for v in source.get_array(key).flatten())
 
 
 def _table(group, templates: dict, where: str) -> Table:
     try:
-        index_1 = _index(group, templates, "index_1", where)
-        index_2 = _index(group, templates, "index_2", where)
+        index_1 = _index(group, templates, "index_1")
+        index_2 = _index(group, templates, "index_2")
         values = group.get_array("values")
     except (KeyError, ValueError, TypeError, AssertionError, AttributeError) as error:
         raise LibertyReadError(f"{where}: table is incomplete ({error})") from None
-    if values.shape != (len(index_1), len(index_2)):
+
+    # keep a scalar, or a table of one index, as a single column
+    if not index_2 and values.size == max(len(index_1), 1):
+        values = values.reshape(-1, 1)
+    if values.shape != (max(len(index_1), 1), max(len(index_2), 1)) or (index_2 and not index_1):
         raise LibertyReadError(f"{where}: values are {values.shape}, indices {len(index_1)} by {len(index_2)}")
     return Table(index_1, index_2, tuple(tuple(float(v) for v in row) for row in values))
 
@@ -116,12 +122,9 @@ def _load(path: str, stamp: float) -> LibraryData:
         raise LibertyReadError(f"{path} is not a readable Liberty file: {str(error)[:200]}") from None
     templates = {_text(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
                  for group in library.get_groups(kind) if group.args}
-    cells = {}
-    for group in library.get_groups("cell"):
-        cell = _cell(group, templates)
-        cells[cell.name] = cell
+    groups = {_text(group.args[0]): group for group in library.get_groups("cell") if group.args}
     return LibraryData(Path(path), _text(library.args[0]), _number(library, "nom_voltage", path),
-                       _number(library, "nom_temperature", path), cells)
+                       _number(library, "nom_temperature", path), groups, templates)
 
 
 def load(path) -> LibraryData:
@@ -132,26 +135,27 @@ def load(path) -> LibraryData:
 
 
 def cell(library: LibraryData, name: str) -> CellData:
-    if name not in library.cells:
+    """One cell's data, read when it is first asked for."""
+    if name not in library.groups:
         raise LibertyReadError(f"{library.path} has no cell {name}")
+    if name not in library.cells:
+        library.cells[name] = _cell(library.groups[name], library.templates)
     return library.cells[name]
 
 
 def _bracket(index: tuple[float, ...], x: float, what: str) -> tuple[int, float]:
     if not index[0] <= x <= index[-1]:
         raise LibertyReadError(f"{what} {x:g} lies outside the table's index {index[0]:g} to {index[-1]:g}")
-    if len(index) == 1:
-        return 0, 0.0
     k = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
     return k, (x - index[k]) / (index[k + 1] - index[k])
 
 
 def lookup(table: Table, slew: float, load: float) -> float:
     """Bilinear value of a table inside its index, as a timing tool reads it."""
+    if len(table.index_1) < 2 or len(table.index_2) < 2:
+        raise LibertyReadError("only a table of two indices, each of two points or more, can be interpolated")
     i, u = _bracket(table.index_1, slew, "slew")
     j, v = _bracket(table.index_2, load, "load")
-    if len(table.index_1) == 1 or len(table.index_2) == 1:
-        raise LibertyReadError("a table with a single index point cannot be interpolated")
     a, b = table.values[i][j], table.values[i][j + 1]
     c, d = table.values[i + 1][j], table.values[i + 1][j + 1]
     return (1 - u) * (1 - v) * a + (1 - u) * v * b + u * (1 - v) * c + u * v * d

@@ -1,0 +1,2 @@
+[kuio_pre_nand2
+description = "cut"

@@ -1,0 +1,3 @@
+[kuio_pre_nand2]
+description = "NAND without its kit cell"
+function = { Y = "!(A&B)" }

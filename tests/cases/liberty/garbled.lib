@@ -1,0 +1,4 @@
+library (garbled) {
+  time_unit : "1ns";
+  cell (demo {
+    area : 1;

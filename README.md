@@ -2,7 +2,9 @@
 
 kuballast is a cell library for the IHP SG13G2 process. It is planned to hold ballasted I/O driver blocks, the core-side row cells that drive them, and a four-bit bidirectional GPIO bank that uses every cell. Each cell is rebuilt from source on every run, and the command `signoff` judges the result.
 
-Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2. They predrive the gates of the output devices (PGATE and NGATE) and abut the kit's sg13g2_stdcell rows. Their transistor netlists are written by hand in CDL. lclayout generates the layout from that netlist, and a scripted klayout.db step completes it with implant fill, well extension, pin labels and the boundary. `kuballast.kit` reads the row geometry, the well and implant edges, the rule values and the layer numbers from the kit's files under `$PDK_ROOT`.
+Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2. They predrive the gates of the output devices (PGATE and NGATE) and abut the kit's sg13g2_stdcell rows. Their transistor netlists are written by hand in CDL. lclayout generates the layout from that netlist, and a scripted klayout.db step completes it with implant fill, well extension, pin labels and the boundary. `kuballast.kit` reads the row geometry, the well and implant edges, the rule values, the layer numbers and the simulation models from the kit's files under `$PDK_ROOT`.
+
+Each cell has a LEF view, a Liberty view at the tt and ss corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -13,6 +15,7 @@ You need the following on the machine:
 - Debian with Python 3.11 (`python3.11`)
 - the ihp-sg13g2 kit at `$PDK_ROOT`
 - `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys` and `openroad` on `PATH`
+- the Python package registry, the first time that `make` creates the virtual environment
 
 `signoff` is a tool that the project needs and does not ship. It judges the built cells against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names each open item with its reason.
 
@@ -26,7 +29,14 @@ Build the library with:
 make
 ```
 
-This creates the virtual environment `.venv` with the pinned packages of `pyproject.toml`, writes the lclayout technology file into `build/`, generates every cell into `build/gds/`, and writes the LEF views into `build/lef/`. The committed copies of the LEF views live in `lef/`, and `make views` copies fresh ones there.
+This creates the virtual environment `.venv` with the pinned packages of `pyproject.toml` and then runs these steps:
+
+1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`.
+2. `signoff extract signoff/kuio.toml` writes the extracted netlists into `build/extracted/`.
+3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes `build/lib/kuio_tt.lib` and `build/lib/kuio_ss.lib`.
+4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
+
+The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
 
 lclayout routes each row cell from the placement committed beside its CDL (`cells/CELL.placement.json`), because its placer can choose differently from one run to the next. After you change a CDL, run `make placements` to let lclayout place the cell anew, and commit the placement with the CDL.
 
@@ -36,7 +46,7 @@ Run the tests with:
 make check
 ```
 
-This runs the unit tests with pytest, rebuilds both cells from source, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds both cells and their views from source as `make` does, runs the unit tests with pytest, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -44,12 +54,12 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `views/` (LEF writer) |
-| `cells/` | hand-written CDL, one file a cell |
-| `lef/` | committed LEF views |
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py` |
+| `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
-| `tests/` | pytest tests, with `cases/` for the project's own inputs and `fixtures/` for files taken from elsewhere |
-| `doc/` | user guide, design review and planned cells |
+| `tests/` | pytest tests, with `cases/` for the project's own inputs |
+| `doc/` | datasheets (`doc/cells/`), design review and planned cells |
 
 `build/` holds every generated file and is not committed.
 
@@ -61,3 +71,19 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 | kuio_pre_nor2 | Y = !(A \| B), drives NGATE | A B Y VDD VSS | 1.92 x 3.78 um (4 sites) | 0.8 um, in parallel | 1.2 um, in series |
 
 Both cells work on the core supply VDD with ground VSS. Each drives the wire to its GPIO slot and the input of a kuio_ls_up, so its transistors are wider than those of the kit's sg13g2_nand2_1 and sg13g2_nor2_1 (0.74 um NMOS and 1.12 um PMOS), in the same 7.26 um² outline. They are as wide as one finger can be in the row: the kit's pSD rules keep every gate 0.48 um from the rail edges and the NWell rules keep the NMOS 0.31 um below the well, which leaves at most 0.96 um for an NMOS and 1.24 um for a PMOS. The generator rejects a wider device.
+
+## Timing and power views
+
+The characteriser drives each input with a straight ramp whose 20 % and 80 % points lie one table slew apart, and loads the output with an ideal capacitor. The tables have 5 input slews (0.01, 0.05, 0.15, 0.5 and 1.5 ns) by 5 loads (1, 10, 20, 50 and 150 fF). Delays are taken at 50 % of the supply, and transitions between 20 % and 80 %.
+
+| Figure | How it is measured |
+|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition | at each grid point, in the side-input state with the greatest delay |
+| rise_power, fall_power | energy drawn from VDD over the edge's window, less leakage and, on a rising output, the load's C V² |
+| input capacitance | charge that the input source delivers over a whole edge, divided by the supply, as the mean over the grid with its range |
+| leakage_power | power that every source delivers in the operating point of each input state |
+| cell_leakage_power | the greatest of the input states |
+
+Each output is checked against its function in every input state before a file is written. An ngspice run that fails, a measure that does not resolve and an output that does not settle within its 10 ns window each stop the characterisation with an error that names the run folder under `build/characterize/`.
+
+The Verilog models take each path delay from the typical Liberty file at 50 ps input slew and 10 fF load.
