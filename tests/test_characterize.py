@@ -294,3 +294,20 @@ def test_cell_without_lef_fails(tmp_path):
     with pytest.raises(cells.CellError, match="cannot read"):
         cells.load("kuio_pre_nand2", ROOT / "cells" / "cells.toml", ROOT / "cells" / "kuio_pre_nand2.cdl",
                    tmp_path / "absent.lef")
+
+
+def test_output_level_just_inside_and_past_the_logic_margin():
+    job = decks.leakage_job(rc_cell(), "tt")
+    inside = 1.2 * (1 - measure.LOGIC_MARGIN) + 1e-3
+    values = {"i_dd0": -1e-12, "i_in0_A": 0.0, "o_out0_Y": inside, "i_dd1": -1e-12, "i_in1_A": 0.0,
+              "o_out1_Y": 1.2 - inside}
+    print(f"reading a high output at {inside:.3f} V")
+    measure.leakage(rc_cell(), job, values, 1.2, "case")
+
+    # just past the margin, on the high and on the low side
+    values["o_out0_Y"] = 1.2 * (1 - measure.LOGIC_MARGIN) - 1e-3
+    with pytest.raises(measure.MeasureError, match="with !A"):
+        measure.leakage(rc_cell(), job, values, 1.2, "case")
+    values["o_out0_Y"], values["o_out1_Y"] = 1.2, 1.2 * measure.LOGIC_MARGIN + 1e-3
+    with pytest.raises(measure.MeasureError, match="with A,"):
+        measure.leakage(rc_cell(), job, values, 1.2, "case")

@@ -130,7 +130,7 @@ def timing_deck(cell: CellSpec, job: TimingJob, corner: Corner, netlist: Path,
     for pin, value in job.side:
         lines.append(f"vside_{pin} side_{pin} 0 {vdd * value:g}")
 
-    # one instance with its own supply, input and load for each grid point
+    # give each grid point an instance with its own supply, input and load
     for k, i, j in job.points():
         ramp = grid.full_ramp_ns(job.slews_ns[i])
         rise, fall = job.edges
@@ -191,7 +191,7 @@ def leakage_deck(cell: CellSpec, job: LeakageJob, corner: Corner, netlist: Path,
     ports = subckt_ports(netlist, cell.name)
     lines = header(f"{job.name}: static power in every input state at {corner.name}", corner, netlist, models)
 
-    # one instance with its own sources for each input state
+    # give each input state an instance with its own sources
     for k, state in enumerate(job.states):
         nodes = {pin: f"in{k}_{pin}" for pin, _ in state}
         nodes.update({POWER: f"vdd{k}", GROUND: "0"})

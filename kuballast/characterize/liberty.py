@@ -132,7 +132,7 @@ def _cell(tables: CellTables, delay: str, energy: str, slews, loads) -> list[str
     for name, kind in ((POWER, "primary_power"), (GROUND, "primary_ground")):
         lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
 
-    # inputs carry the capacitance measured as charge over swing
+    # give inputs their charge-over-swing capacitance
     for pin in cell.inputs:
         cap = tables.capacitance[pin]
         lines += [
@@ -149,7 +149,7 @@ def _cell(tables: CellTables, delay: str, energy: str, slews, loads) -> list[str
             "    }",
         ]
 
-    # outputs carry the function, the arcs and the internal energy
+    # give outputs their function, arcs and internal energy
     pad = " " * 8
     for output in cell.outputs:
         lines += [
