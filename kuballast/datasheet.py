@@ -13,10 +13,10 @@ from pathlib import Path
 from xml.sax.saxutils import escape
 
 from kuballast import kit, spec
-from kuballast.characterize import function, grid
+from kuballast.characterize import cells, function, grid, liberty
+from kuballast.characterize.cells import GROUND, POWER
 from kuballast.views import libtables
 
-POWER, GROUND = "VDD", "VSS"
 COMMAND = ".venv/bin/python -m kuballast.datasheet"
 DEFAULTS = {"lib": "lib", "table": "cells/cells.toml", "cdl": "cells", "limits": spec.DEFAULT_PATH}
 PLOT_CORNER = "tt"
@@ -89,31 +89,12 @@ def paragraph(text: str) -> list[str]:
 
 
 def read_entry(table_path: Path, cdl_folder: Path, name: str) -> Entry:
-    # read the cell's row of the table
-    from kuballast.characterize import cells
     try:
-        table = cells.read_table(table_path)
+        entry = cells.read_entry(name, table_path, Path(cdl_folder) / f"{name}.cdl")
     except cells.CellError as error:
         raise DatasheetError(str(error)) from None
-    row = table.get(name)
-    if not isinstance(row, dict):
-        raise DatasheetError(f"{table_path}: no cell [{name}]")
-    for key, kind in (("description", str), ("function", dict), ("kit_cell", str)):
-        if not isinstance(row.get(key), kind):
-            raise DatasheetError(f"{table_path}: [{name}] has no {kind.__name__} '{key}'")
-
-    # take the ports from the CDL, importing the reader late because its package reads the kit on import
-    from kuballast.rowcells import generate
-    try:
-        schematic = generate.read_cdl(Path(cdl_folder) / f"{name}.cdl", name)
-    except generate.GenerateError as error:
-        raise DatasheetError(str(error)) from None
-    inputs = tuple(p for p in schematic.ports if schematic.directions.get(p) == "INPUT")
-    outputs = tuple(p for p in schematic.ports if schematic.directions.get(p) == "OUTPUT")
-    if set(row["function"]) != set(outputs):
-        raise DatasheetError(f"{table_path}: [{name}] function must give exactly the outputs {list(outputs)}")
-    return Entry(name, row["description"], {o: str(row["function"][o]) for o in outputs}, row["kit_cell"],
-                 inputs, outputs)
+    functions = {output: function.to_liberty(node) for output, node in entry.functions.items()}
+    return Entry(name, entry.description, functions, entry.kit_cell, entry.inputs, entry.outputs)
 
 
 def truth_table(text: str, inputs: tuple[str, ...]) -> list[tuple[dict[str, int], int]]:
@@ -392,7 +373,6 @@ def build(names: list[str], lib: Path, table_path: Path, cdl: Path, limits_path:
     plot_corner = limits.corner(PLOT_CORNER)
 
     # read our libraries, then the kit's
-    from kuballast.characterize import liberty
     our_paths = {c.name: Path(lib) / f"{liberty.library_name(c)}.lib" for c in limits.corners}
     ours = {c.name: load_ours(our_paths[c.name], c) for c in limits.corners}
     kit_paths = {c.name: kit.stdcell_liberty(c.process, c.vdd, c.temp) for c in limits.corners}

@@ -125,19 +125,24 @@ def _limit(path, index, row):
     return limit
 
 
+def read_toml(path: str | Path, error: type[Exception]) -> dict:
+    """A TOML file's tables; a missing, unreadable or garbled file raises the given error."""
+    try:
+        with Path(path).open("rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise error(f"{path}: file not found") from None
+    except OSError as problem:
+        raise error(f"{path}: cannot read ({problem.strerror})") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from None
+
+
 def load(path: str | Path = DEFAULT_PATH) -> Spec:
     path = Path(path)
 
     # read and parse the file
-    try:
-        with path.open("rb") as handle:
-            document = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{path}: file not found") from None
-    except OSError as error:
-        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    document = read_toml(path, SpecError)
 
     # build corners and limits
     kit = _text(path, "file", document, "kit")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kuballast import spec
+from kuballast import kit, spec
 from kuballast.characterize import __main__ as command
 from kuballast.characterize import cells, decks, function, grid, measure, ngspice, run
 
@@ -27,7 +27,7 @@ def quiet(line):
 
 def rc_cell(name="rc_inverter"):
     return cells.CellSpec(name, "ideal switches into R and C", ("A", "Y", "VDD", "VSS"), ("A",), ("Y",),
-                          {"Y": function.parse("!A")}, 1.0, "none")
+                          {"Y": function.parse("!A")}, "none", 1.0)
 
 
 def characterize_rc(tmp_path, name="rc_inverter", slews=(0.001, 0.05), loads=(0.01, 0.02)):
@@ -116,10 +116,23 @@ def test_parse_rejects_garbled_output(text, message):
         ngspice.parse(text, ["d0r"], "case")
 
 
-def test_ngspice_error_lines_fail():
-    with pytest.raises(ngspice.SimulationError, match="timestep too small"):
-        ngspice.check_errors("Error: timestep too small\n", "case")
-    ngspice.check_errors("Note: No compatibility mode selected!\n", "case")
+def test_ngspice_error_lines_are_found():
+    text = "Note: No compatibility mode selected!\n  Error: timestep too small\nerror: no such vector d0r\n"
+    assert ngspice.error_lines(text) == ["Error: timestep too small", "error: no such vector d0r"]
+    assert ngspice.error_lines("Note: No compatibility mode selected!\n") == []
+
+
+def test_unresolved_value_names_ngspice_error():
+    text = "kuchar d0r \nkuchar end\nError: measure d0r out of interval\n"
+    with pytest.raises(ngspice.SimulationError, match="'d0r' did not resolve; ngspice reported: Error: measure"):
+        ngspice.read(text, text, ["d0r"], "case")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    run = ngspice.Run("any", tmp_path / "any", "* any\n.end\n", "", ("d0r",))
+    with pytest.raises(ngspice.SimulationError, match="ngspice not found"):
+        ngspice.run_one(run)
 
 
 def test_failed_run_is_reported(tmp_path):
@@ -186,7 +199,7 @@ def test_capacitance_range_in_any_order(order):
 
 def test_sense_from_edges():
     cell = cells.CellSpec("buf", "", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"), ("Y",),
-                          {"Y": function.parse("A^B")}, 1.0, "none")
+                          {"Y": function.parse("A^B")}, "none", 1.0)
     positive = decks.timing_job(cell, "tt", "A", "Y", {"B": 0}, (0.01,), (0.01,))
     negative = decks.timing_job(cell, "tt", "A", "Y", {"B": 1}, (0.01,), (0.01,))
     assert measure.sense([positive]) == "positive_unate"
@@ -279,7 +292,7 @@ def test_project_cells_load():
     ("cells_unknown_pin.toml", r"names \['C'\], which are not inputs"),
     ("cells_wrong_output.toml", "exactly the outputs"),
     ("cells_extra_key.toml", "unknown keys"),
-    ("cells_no_kit_cell.toml", "has no 'kit_cell'"),
+    ("cells_no_kit_cell.toml", "has no str .kit_cell."),
     ("cells_garbled_function.toml", "ends early"),
     ("cells_garbled.toml", "not valid TOML"),
     ("absent.toml", "file not found"),
@@ -311,3 +324,53 @@ def test_output_level_just_inside_and_past_the_logic_margin():
     values["o_out0_Y"], values["o_out1_Y"] = 1.2, 1.2 * measure.LOGIC_MARGIN + 1e-3
     with pytest.raises(measure.MeasureError, match="with A,"):
         measure.leakage(rc_cell(), job, values, 1.2, "case")
+
+
+# decks and their inputs
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(decks.DeckError, match="no .subckt rc_inverter"):
+        decks.subckt_ports(netlist, "rc_inverter")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    netlist = tmp_path / "rc_inverter.spice"
+    netlist.write_text(".subckt rc_inverter A Z VDD VSS\n.ends\n")
+    job = decks.leakage_job(rc_cell(), "tt")
+    with pytest.raises(decks.DeckError, match="has ports"):
+        decks.leakage_deck(rc_cell(), job, CORNER, netlist, kit.spice_models())
+
+
+def test_input_that_does_not_switch_the_output_fails():
+    cell = cells.CellSpec("and2", "", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"), ("Y",),
+                          {"Y": function.parse("A&B")}, "none", 1.0)
+    with pytest.raises(decks.DeckError, match="A does not switch Y with !B"):
+        decks.timing_job(cell, "tt", "A", "Y", {"B": 0}, (0.01,), (0.01,))
+    assert run.sensitising_sides(cell, "A", "Y") == [{"B": 1}]
+
+
+def test_command_takes_one_job_and_refuses_none(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        command.main(["kuio_pre_nand2", "--jobs", "0", "--work", str(tmp_path)])
+    assert "--jobs must be at least 1" in capsys.readouterr().err
+    status = command.main(["kuio_pre_nand2", "--jobs", "1", "--netlists", str(tmp_path),
+                           "--lef", str(ROOT / "lef"), "--table", str(ROOT / "cells" / "cells.toml"),
+                           "--cdl", str(ROOT / "cells"), "--limits", str(ROOT / "signoff" / "kuio.limits.toml")])
+    assert status == 1 and "no such netlist" in capsys.readouterr().err
+
+
+def test_capacitance_without_runs_and_leakage_without_state_fail():
+    with pytest.raises(measure.MeasureError, match="no run switched input A"):
+        measure.capacitance("A", [])
+    job = decks.timing_job(rc_cell(), "tt", "A", "Y", {}, (0.01,), (0.01,))
+    values = {name: 0.0 for name in decks.timing_names(job)}
+    values.update({"v0r": 1.2})
+    with pytest.raises(measure.MeasureError, match="no leakage for state A"):
+        measure.edges(job, values, 1.2, [({"A": 0}, 1.0)], "case")
+
+
+def test_unknown_cell_in_table_fails():
+    with pytest.raises(cells.CellError, match=r"no cell \[kuio_pre_nand2\]"):
+        cells.read_entry("kuio_pre_nand2", CASES / "cells_other_cell.toml", ROOT / "cells" / "kuio_pre_nand2.cdl")

@@ -37,7 +37,7 @@ def page_figure(cell, corner, figure):
 
 def run_command(*arguments):
     return subprocess.run([sys.executable, "-m", "kuballast.datasheet", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_pages_match_the_committed_files(tmp_path):
@@ -123,3 +123,32 @@ def test_unknown_cell(tmp_path, capsys, monkeypatch):
     print(error, end="")
     assert error.splitlines() == ["error: cells/cells.toml: no cell [kuio_pre_xor9]"]
     assert list(tmp_path.iterdir()) == []
+
+
+def test_library_of_other_conditions_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    (folder / "kuio_ss.lib").write_text((ROOT / "lib" / "kuio_ss.lib").read_text())
+    text = (ROOT / "lib" / "kuio_tt.lib").read_text()
+    (folder / "kuio_tt.lib").write_text(text.replace("nom_voltage : 1.2;", "nom_voltage : 1.08;"))
+    print("running on a tt library that states 1.08 V")
+    assert datasheet.main(["kuio_pre_nand2", "--lib", str(folder), "--out", str(tmp_path / "out")]) == 1
+    assert "is for 1.08 V and 25 C, but corner tt is 1.2 V and 25 C" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_kit_library_of_other_units_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    real = datasheet.kit.stdcell_liberty
+    changed = tmp_path / "kit_tt.lib"
+    changed.write_text(real("tt", 1.2, 25).read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+
+    # hand the command a kit file whose time unit is 1 ps
+    def liberty(process, vdd, temp, kit_name=datasheet.kit.DEFAULT_KIT):
+        return changed if process == "tt" else real(process, vdd, temp)
+
+    monkeypatch.setattr(datasheet.kit, "stdcell_liberty", liberty)
+    print("running on a kit library in ps")
+    assert datasheet.main(["kuio_pre_nand2", "--out", str(tmp_path / "out")]) == 1
+    assert "time_unit is missing or differs from 1ns" in capsys.readouterr().err

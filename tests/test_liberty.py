@@ -16,7 +16,7 @@ CORNER = spec.Corner("ss", "ss", 1.08, 125, 3.0, 10e-12, 1500, "wcs", "wcs")
 
 def nand_tables():
     cell = cells.CellSpec("demo_nand2", "demo", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"), ("Y",),
-                          {"Y": function.parse("!(A&B)")}, 7.2576, "sg13g2_nand2_1")
+                          {"Y": function.parse("!(A&B)")}, "sg13g2_nand2_1", 7.2576)
     tables = measure.CellTables(cell, "ss", 1.08, 125, (0.01, 0.1), (0.001, 0.01))
     for related in ("A", "B"):
         rise = measure.EdgeTables("B1", [[0.011, 0.012], [0.021, 0.022]], [[0.031, 0.032], [0.041, 0.042]],
@@ -132,3 +132,21 @@ def test_every_kit_cell_reads():
         libtables.cell(library, name)
     print(f"read {len(library.groups)} kit cells")
     assert "sg13g2_dfrbp_1" in library.cells
+
+
+def test_missing_header_and_cell_figures_fail(tmp_path):
+    text = (CASES / "one_index.lib").read_text()
+    no_voltage = tmp_path / "no_voltage.lib"
+    no_voltage.write_text(text.replace("  nom_voltage : 1.2;\n", ""))
+    with pytest.raises(libtables.LibertyReadError, match="has no nom_voltage"):
+        libtables.load(no_voltage)
+
+    no_area = tmp_path / "no_area.lib"
+    no_area.write_text(text.replace("    area : 1;\n", ""))
+    with pytest.raises(libtables.LibertyReadError, match="cell demo has no area"):
+        libtables.cell(libtables.load(no_area), "demo")
+
+    bad_area = tmp_path / "bad_area.lib"
+    bad_area.write_text(text.replace("    area : 1;\n", '    area : "wide";\n'))
+    with pytest.raises(libtables.LibertyReadError, match="area is not a number"):
+        libtables.cell(libtables.load(bad_area), "demo")

@@ -50,3 +50,11 @@ def test_command_reports_missing_library(tmp_path, capsys):
     status = verilog.main([str(tmp_path / "absent.lib"), str(tmp_path), str(ROOT / "cells" / "kuio_pre_nand2.cdl")])
     assert status == 1
     assert "no such Liberty file" in capsys.readouterr().err
+
+
+def test_bidirectional_pin_fails(tmp_path):
+    text = (CASES / "no_function.lib").read_text().replace("direction : input;", "direction : inout;")
+    path = tmp_path / "inout.lib"
+    path.write_text(text)
+    with pytest.raises(verilog.VerilogError, match="only input and output pins"):
+        verilog.write(path, "demo", ["A", "Y", "VDD", "VSS"])

@@ -2,11 +2,10 @@
 
 from __future__ import annotations
 
-import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
-from kuballast import kit
+from kuballast import kit, spec
 from kuballast.characterize import function
 from kuballast.rowcells import generate
 
@@ -19,38 +18,38 @@ class CellError(Exception):
 
 
 @dataclass(frozen=True)
-class CellSpec:
+class CellEntry:
+    """A cell as its table row and its CDL describe it."""
     name: str
     description: str
     ports: tuple[str, ...]
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     functions: dict[str, function.Node]
-    area_um2: float
     kit_cell: str
 
 
+@dataclass(frozen=True)
+class CellSpec(CellEntry):
+    """A cell with the area of its layout, ready to characterise."""
+    area_um2: float
+
+
+KEYS = {"description": str, "function": dict, "kit_cell": str}
+
+
 def read_table(path: Path) -> dict:
-    try:
-        with Path(path).open("rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise CellError(f"{path}: file not found") from None
-    except OSError as error:
-        raise CellError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: not valid TOML ({error})") from None
+    return spec.read_toml(path, CellError)
 
 
-def load(name: str, table_path: Path, cdl_path: Path, lef_path: Path) -> CellSpec:
-    table = read_table(table_path)
-    entry = table.get(name)
+def read_entry(name: str, table_path: Path, cdl_path: Path) -> CellEntry:
+    entry = read_table(table_path).get(name)
     if not isinstance(entry, dict):
-        raise CellError(f"{table_path}: no table [{name}]")
-    for key in ("description", "function", "kit_cell"):
-        if key not in entry:
-            raise CellError(f"{table_path}: [{name}] has no '{key}'")
-    unknown = sorted(set(entry) - {"description", "function", "kit_cell"})
+        raise CellError(f"{table_path}: no cell [{name}]")
+    for key, kind in KEYS.items():
+        if not isinstance(entry.get(key), kind):
+            raise CellError(f"{table_path}: [{name}] has no {kind.__name__} '{key}'")
+    unknown = sorted(set(entry) - set(KEYS))
     if unknown:
         raise CellError(f"{table_path}: [{name}] has unknown keys {unknown}")
 
@@ -64,7 +63,7 @@ def load(name: str, table_path: Path, cdl_path: Path, lef_path: Path) -> CellSpe
 
     # parse each output's function over the cell's inputs
     functions = {}
-    if not isinstance(entry["function"], dict) or set(entry["function"]) != set(outputs):
+    if set(entry["function"]) != set(outputs):
         raise CellError(f"{table_path}: [{name}] function must give exactly the outputs {list(outputs)}")
     for output, text in entry["function"].items():
         try:
@@ -76,12 +75,16 @@ def load(name: str, table_path: Path, cdl_path: Path, lef_path: Path) -> CellSpe
             raise CellError(f"{table_path}: [{name}] function of {output} names {stray}, "
                             f"which are not inputs of the CDL")
         functions[output] = node
+    return CellEntry(name, entry["description"], tuple(schematic.ports), inputs, outputs, functions,
+                     entry["kit_cell"])
+
+
+def load(name: str, table_path: Path, cdl_path: Path, lef_path: Path) -> CellSpec:
+    entry = read_entry(name, table_path, cdl_path)
 
     # take the area from the LEF outline
     try:
         width, height = kit.macro_size(lef_path, name)
     except kit.KitError as error:
         raise CellError(str(error)) from None
-    return CellSpec(name=name, description=str(entry["description"]), ports=tuple(schematic.ports),
-                    inputs=inputs, outputs=outputs, functions=functions,
-                    area_um2=round(width * height, 6), kit_cell=str(entry["kit_cell"]))
+    return CellSpec(**{f.name: getattr(entry, f.name) for f in fields(entry)}, area_um2=round(width * height, 6))

@@ -75,7 +75,12 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 
 def _section(kind: str, value: str | None) -> str:
-    return {"res": "res_", "cap": "cap_"}[kind] + (value or "typ")
+    return f"{kind}_{value or 'typ'}"
+
+
+def tag(k: int, edge: Edge) -> str:
+    """Suffix of an instance's measures on one output edge."""
+    return f"{k}{'r' if edge.output_rises else 'f'}"
 
 
 def header(title: str, corner: Corner, netlist: Path, models: kit.SpiceModels) -> list[str]:
@@ -150,19 +155,19 @@ def timing_deck(cell: CellSpec, job: TimingJob, corner: Corner, netlist: Path,
     for k, _, _ in job.points():
         out = f"v(out{k}_{job.output})"
         for edge in job.edges:
-            tag = f"{k}{'r' if edge.output_rises else 'f'}"
+            suffix = tag(k, edge)
             start, end = f"{edge.start_ns:g}n", f"{edge.end_ns:g}n"
             into = "rise" if edge.input_rises else "fall"
             outdir = "rise" if edge.output_rises else "fall"
             first, second = (lower, upper) if edge.output_rises else (upper, lower)
             measures += [
-                f"meas tran d{tag} trig v(in{k}) val={half:g} td={start} {into}=1 "
+                f"meas tran d{suffix} trig v(in{k}) val={half:g} td={start} {into}=1 "
                 f"targ {out} val={half:g} td={start} {outdir}=1",
-                f"meas tran s{tag} trig {out} val={first:g} td={start} {outdir}=1 "
+                f"meas tran s{suffix} trig {out} val={first:g} td={start} {outdir}=1 "
                 f"targ {out} val={second:g} td={start} {outdir}=1",
-                f"meas tran e{tag} integ i(vdd{k}) from={start} to={end}",
-                f"meas tran q{tag} integ i(vin{k}) from={start} to={end}",
-                f"meas tran v{tag} find {out} at={end}",
+                f"meas tran e{suffix} integ i(vdd{k}) from={start} to={end}",
+                f"meas tran q{suffix} integ i(vin{k}) from={start} to={end}",
+                f"meas tran v{suffix} find {out} at={end}",
             ]
     names = [m.split()[2] for m in measures]
     stop = job.edges[1].end_ns
@@ -176,8 +181,7 @@ def timing_names(job: TimingJob) -> list[str]:
     names = []
     for k, _, _ in job.points():
         for edge in job.edges:
-            tag = f"{k}{'r' if edge.output_rises else 'f'}"
-            names += [f"{kind}{tag}" for kind in "dseqv"]
+            names += [f"{kind}{tag(k, edge)}" for kind in "dseqv"]
     return names
 
 
@@ -203,19 +207,22 @@ def leakage_deck(cell: CellSpec, job: LeakageJob, corner: Corner, netlist: Path,
     lines.append(f".option {grid.LEAKAGE_OPTIONS}")
 
     lines += [".control", "op"]
-    for name in leakage_names(cell, job):
-        source = name.split("_", 1)[1]
-        kind = name[0]
-        lines.append(f"let {name} = " + (f"i(v{source})" if kind == "i" else f"v({source})"))
-    lines += [f'echo "{MARK} {name} $&{name}"' for name in leakage_names(cell, job)]
+    measures = leakage_measures(cell, job)
+    lines += [f"let {name} = {expression}" for name, expression in measures]
+    lines += [f'echo "{MARK} {name} $&{name}"' for name, _ in measures]
     lines += [f"echo {MARK} end", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def leakage_names(cell: CellSpec, job: LeakageJob) -> list[str]:
-    names = []
+def leakage_measures(cell: CellSpec, job: LeakageJob) -> list[tuple[str, str]]:
+    """Name and ngspice expression of every supply current, input current and output level."""
+    measures = []
     for k, state in enumerate(job.states):
-        names.append(f"i_dd{k}")
-        names += [f"i_in{k}_{pin}" for pin, _ in state]
-        names += [f"o_out{k}_{out}" for out in cell.outputs]
-    return names
+        measures.append((f"i_dd{k}", f"i(vdd{k})"))
+        measures += [(f"i_in{k}_{pin}", f"i(vin{k}_{pin})") for pin, _ in state]
+        measures += [(f"o_out{k}_{out}", f"v(out{k}_{out})") for out in cell.outputs]
+    return measures
+
+
+def leakage_names(cell: CellSpec, job: LeakageJob) -> list[str]:
+    return [name for name, _ in leakage_measures(cell, job)]

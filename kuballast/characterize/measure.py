@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from kuballast.characterize import function, grid
 from kuballast.characterize.cells import CellSpec
-from kuballast.characterize.decks import LeakageJob, TimingJob
+from kuballast.characterize.decks import LeakageJob, TimingJob, tag
 
 SECONDS_TO_NS = 1e9
 FARAD_TO_PF = 1e12
@@ -70,11 +70,7 @@ class CellTables:
 def greatest(values: list[float]) -> float:
     if not values:
         raise MeasureError("no values to take the greatest of")
-    best = values[0]
-    for value in values[1:]:
-        if value > best:
-            best = value
-    return best
+    return max(values)
 
 
 def slowest(candidates: list[EdgeTables]) -> EdgeTables:
@@ -139,22 +135,22 @@ def edges(job: TimingJob, values: dict[str, float], vdd: float, leakages, where:
         window_s = (edge.end_ns - edge.start_ns) / SECONDS_TO_NS
         target = vdd if edge.output_rises else 0.0
         for k, i, j in job.points():
-            tag = f"{k}{'r' if edge.output_rises else 'f'}"
+            suffix = tag(k, edge)
             load_f = job.loads_pf[j] / FARAD_TO_PF
 
             # require the output to settle inside its window
-            final = values[f"v{tag}"]
+            final = values[f"v{suffix}"]
             if abs(final - target) > grid.SETTLED_FRACTION * vdd:
                 raise MeasureError(f"{where}: output at slew {job.slews_ns[i]} ns, load {job.loads_pf[j]} pF "
                                    f"ends its window at {final:.3f} V, short of {target:g} V")
 
             # take the supply's energy less leakage and, on a rising output, the load's C V^2
-            supplied = -vdd * values[f"e{tag}"]
+            supplied = -vdd * values[f"e{suffix}"]
             internal = supplied - leak_w * window_s - (load_f * vdd * vdd if edge.output_rises else 0.0)
-            charge = -values[f"q{tag}"] if edge.input_rises else values[f"q{tag}"]
+            charge = -values[f"q{suffix}"] if edge.input_rises else values[f"q{suffix}"]
 
-            tables.delay_ns[i][j] = values[f"d{tag}"] * SECONDS_TO_NS
-            tables.slew_ns[i][j] = values[f"s{tag}"] * SECONDS_TO_NS
+            tables.delay_ns[i][j] = values[f"d{suffix}"] * SECONDS_TO_NS
+            tables.slew_ns[i][j] = values[f"s{suffix}"] * SECONDS_TO_NS
             tables.energy_pj[i][j] = internal * JOULE_TO_PJ
             tables.input_pf[i][j] = charge / vdd * FARAD_TO_PF
         found[edge.output_rises] = tables

@@ -74,23 +74,20 @@ def parse(text: str, names, where: str) -> dict[str, float]:
     return values
 
 
-def check_errors(text: str, where: str) -> None:
-    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise SimulationError(f"{where}: ngspice reported: " + "; ".join(errors[:3]))
+def error_lines(text: str) -> list[str]:
+    return [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
 
 
 def read(text: str, stdout: str, names, where: str) -> dict[str, float]:
     """Values of a finished run; a missing value or any ngspice error fails it."""
+    errors = error_lines(text)
+    reported = "ngspice reported: " + "; ".join(errors[:3])
     try:
         values = parse(stdout, names, where)
     except SimulationError as error:
-        try:
-            check_errors(text, where)
-        except SimulationError as reported:
-            raise SimulationError(f"{error}; {str(reported)[len(where) + 2:]}") from None
-        raise
-    check_errors(text, where)
+        raise SimulationError(f"{error}; {reported}" if errors else str(error)) from None
+    if errors:
+        raise SimulationError(f"{where}: {reported}")
     return values
 
 

@@ -4,13 +4,7 @@ import klayout.db as db
 
 from kuballast import kit
 
-OUTLINE = kit.boundary_layer()
-
-# name, drawing, pin and label layers of each routing metal
-METALS = tuple(
-    (metal, kit.layer(f"{metal}.drawing"), kit.layer(f"{metal}.pin"), kit.layer(f"{metal}.text"))
-    for metal in ("Metal1", "Metal2")
-)
+ROUTING_METALS = ("Metal1", "Metal2")
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
@@ -34,10 +28,17 @@ def _texts(layout, top, spec):
     return list(db.Texts(top.begin_shapes_rec(index)).each())
 
 
+def _metals():
+    """Name, drawing, pin and label layers of each routing metal, read from the kit when first needed."""
+    return tuple((metal, kit.layer(f"{metal}.drawing"), kit.layer(f"{metal}.pin"), kit.layer(f"{metal}.text"))
+                 for metal in ROUTING_METALS)
+
+
 def _outline(layout, top, cell, site_width, row_height):
-    boxes = list(_region(layout, top, OUTLINE).each())
+    outline = kit.boundary_layer()
+    boxes = list(_region(layout, top, outline).each())
     if len(boxes) != 1 or not boxes[0].is_box():
-        raise LefError(f"{cell}: needs exactly one outline box on {OUTLINE[0]}/{OUTLINE[1]}, "
+        raise LefError(f"{cell}: needs exactly one outline box on {outline[0]}/{outline[1]}, "
                        f"found {len(boxes)} shapes")
     box = boxes[0].bbox()
     if box.left != 0 or box.bottom != 0:
@@ -138,7 +139,7 @@ def write_row_lef(gds_path, cell: str, site: str, site_width: float, row_height:
     known = set(directions) | set(SUPPLIES)
     ports = {}
     obstructions = []
-    for metal in METALS:
+    for metal in _metals():
         pins, rest = _metal(layout, top, cell, metal, known)
         for pin, polygons in pins.items():
             ports.setdefault(pin, []).append((metal[0], polygons))
