@@ -5,6 +5,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 ROW_CELLS := kuio_pre_nand2 kuio_pre_nor2
 SIGNOFF_LOG := build/signoff.out
+BANK_CORE := build/bank_core
+BANK_CORE_RESULTS := $(BANK_CORE)/results/ihp-sg13g2/kuio_bank_core/base
 
 # print a stage's elapsed time after its commands
 define timed
@@ -12,7 +14,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract characterize verilog placements views datasheets test signoff check clean
+.PHONY: all cells extract characterize verilog placements views datasheets bank_core tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -46,6 +48,22 @@ views: all
 	cp build/verilog/*.v verilog/
 	$(MAKE) --no-print-directory datasheets
 
+# place and route the core block with the committed row-cell views and the GDS just built
+ROW_GDS := $(foreach cell,$(ROW_CELLS),build/gds/$(cell).gds)
+
+$(ROW_GDS) &:
+	$(MAKE) --no-print-directory cells
+
+bank_core: $(ROW_GDS)
+	$(call timed,bank core flow,flow/bank_core/run.sh $(BANK_CORE))
+
+# run the core block's testbench on its RTL, then on the routed netlist
+tb:
+	$(call timed,rtl testbench,tb/run_bank_core.sh build/tb/rtl rtl/kuio_bank_core.v)
+
+tb_routed:
+	$(call timed,routed netlist testbench,tb/run_bank_core.sh build/tb/routed $(BANK_CORE_RESULTS)/6_final.v)
+
 datasheets: $(VENV)/installed
 	$(PY) -m kuballast.datasheet $(ROW_CELLS)
 
@@ -58,7 +76,10 @@ signoff:
 		tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)')
 
 check: all
+	$(MAKE) --no-print-directory bank_core
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory tb
+	$(MAKE) --no-print-directory tb_routed
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -1,0 +1,174 @@
+Core block kuio_bank_core
+=========================
+
+kuio_bank_core is the core logic of the four-bit GPIO bank. It holds, for
+each bit, an output register and an enable register, the predrivers that
+turn them into the gate drives of the pad driver, and a two-flop
+synchroniser for the received input. ORFS places and routes it from the kit's
+sg13g2_stdcell cells and the library's row cells kuio_pre_nand2 and
+kuio_pre_nor2, and the routed block is the ``[routed]`` block that signoff
+checks with the library.
+
+Function
+--------
+
+Both registers of a bit load from ``wdata`` at the rising edge of ``clk``,
+the output register while ``out_we`` is high and the enable register while
+``oe_we`` is high. Otherwise they hold. The RTL places the predrivers by
+instance name, so that synthesis keeps them. kuio_pre_nand2 makes
+PGATE = !(A & OE), a kit sg13g2_inv_1 makes !OE, and kuio_pre_nor2 makes
+NGATE = !(A | !OE). A is the output register and OE the enable register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 48
+
+   * - OE
+     - A
+     - ``pgate``
+     - ``ngate``
+     - Pad driver
+   * - 0
+     - 0
+     - 1
+     - 0
+     - Both devices off (Z)
+   * - 0
+     - 1
+     - 1
+     - 0
+     - Both devices off (Z)
+   * - 1
+     - 0
+     - 1
+     - 1
+     - NMOS on, pad driven low
+   * - 1
+     - 1
+     - 0
+     - 0
+     - PMOS on, pad driven high
+
+``rst_n`` clears every register asynchronously. The enable registers reset
+to 0, so every pad stays in the Z state until the core has set its enable.
+
+The received input ``rx`` passes through two flops to ``din``. A change of
+``rx`` appears on ``din`` after exactly two rising clock edges. In the bank,
+kuio_rxbuf_x4 will buffer ``rx`` before the first flop. That cell is not
+drawn yet, so the RTL passes ``rx`` on a plain wire.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - Register clock, constrained to 10 ns
+   * - ``rst_n``
+     - input
+     - Asynchronous reset, active low
+   * - ``wdata[3:0]``
+     - input
+     - Write data of both register sets, one bit a GPIO bit
+   * - ``out_we``
+     - input
+     - Loads ``wdata`` into the output registers
+   * - ``oe_we``
+     - input
+     - Loads ``wdata`` into the enable registers
+   * - ``rx[3:0]``
+     - input
+     - Received pad levels, asynchronous to ``clk``
+   * - ``pgate[3:0]``
+     - output
+     - PMOS gate drive, driven by kuio_pre_nand2 with no buffer
+   * - ``ngate[3:0]``
+     - output
+     - NMOS gate drive, driven by kuio_pre_nor2 with no buffer
+   * - ``din[3:0]``
+     - output
+     - ``rx`` after the synchroniser
+
+Building
+--------
+
+``make bank_core`` runs ``flow/bank_core/run.sh build/bank_core``. The
+script empties the work folder and runs ORFS on the ihp-sg13g2 platform
+with the configuration and constraints in ``flow/bank_core/``. It adds the
+committed LEF and Liberty views of the row cells and the GDS just built in
+``build/gds/``. It prints each stage as it starts, keeps the whole log in
+``build/bank_core/flow.log``, and ends with the block's size and cell count.
+
+The configuration makes the run repeatable and the layout clean:
+
+- The router's seed is fixed (``OR_SEED = 1``). Runs on 4 and on 2 cores gave
+  the same routed ODB and DEF byte for byte, and the same GDS geometry.
+- Only the plain fill cells sg13g2_fill_1 and sg13g2_fill_2 fill the rows,
+  because the kit's decap cells break the kit's rule M1.b.
+- The row cells are marked dont-use, so synthesis and the resizer neither
+  add nor swap them. Only the eight instances of the RTL remain.
+- Only the inputs get port buffers, so that the predrivers drive ``pgate``
+  and ``ngate`` themselves.
+- The die is 150 x 150 um, because the platform's power ring needs a core
+  of about 100 um.
+
+Testbench
+---------
+
+``make tb`` runs ``tb/run_bank_core.sh`` on the RTL, and ``make tb_routed``
+runs the same testbench on the routed netlist ``6_final.v``. Icarus Verilog
+compiles the testbench with the row cells' Verilog models and the kit's cell
+models. The script fails on any compiler message about a file other than
+the kit's, on a failed check, and when the testbench runs past its clock
+limit (2,000 clocks, or ``KUIO_TB_CLOCK_LIMIT``).
+
+The testbench checks the reset state, every pair of enable and data words
+(so each bit sees all four OE and A states), that the registers hold while
+the strobes are low, the synchroniser's latency of two edges, and a reset
+between clock edges. It reports each phase as it passes and ends with
+``tb: PASS 530 checks``.
+
+The unit tests apply five deliberate bugs to a copy of the RTL, and the
+testbench must fail on each one. They are in ``tests/cases/bank_core/``.
+
+Figures
+-------
+
+The flow run of 2026-12-19 (``flow/bank_core/run.sh build/bank_core`` with
+``NUM_CORES=4``, 59 s) gave these figures. A second run on 2 cores took 63 s
+and gave the same routed ODB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Die
+     - 150 x 150 um
+   * - Core area
+     - 11,583 um²
+   * - Cells, without fill
+     - 54
+   * - Fill cells
+     - 2,885
+   * - Utilisation
+     - 10.2 %
+   * - Row cells
+     - 4 kuio_pre_nand2, 4 kuio_pre_nor2
+   * - Kit cells
+     - 16 sg13g2_dfrbpq_1, 8 sg13g2_mux2_1, 4 sg13g2_inv_1, 13 sg13g2_buf_1,
+       5 sg13g2_buf_4
+   * - Setup and hold TNS at the typical corner
+     - 0 ns
+
+signoff's routed check passed on this block (``signoff run signoff/kuio.toml
+--only routed``: both row cells used as drawn, 720 devices matched in LVS,
+no violation in the kit's KLayout DRC). signoff notes that it does not check
+the block's timing, antennas and density there.

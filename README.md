@@ -2,7 +2,7 @@
 
 kuballast is a cell library for the IHP SG13G2 process. It is planned to hold ballasted I/O driver blocks, the core-side row cells that drive them, and a four-bit bidirectional GPIO bank that uses every cell. Each cell is rebuilt from source on every run, and the command `signoff` judges the result.
 
-Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2. They predrive the gates of the output devices (PGATE and NGATE) and abut the kit's sg13g2_stdcell rows. Their transistor netlists are written by hand in CDL. lclayout generates the layout from that netlist, and a scripted klayout.db step completes it with implant fill, well extension, pin labels and the boundary. `kuballast.kit` reads the row geometry, the well and implant edges, the rule values, the layer numbers and the simulation models from the kit's files under `$PDK_ROOT`.
+Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core logic kuio_bank_core, which ORFS places and routes with them. They predrive the gates of the output devices (PGATE and NGATE) and abut the kit's sg13g2_stdcell rows. Their transistor netlists are written by hand in CDL. lclayout generates the layout from that netlist, and a scripted klayout.db step completes it with implant fill, well extension, pin labels and the boundary. `kuballast.kit` reads the row geometry, the well and implant edges, the rule values, the layer numbers and the simulation models from the kit's files under `$PDK_ROOT`.
 
 Each cell has a LEF view, a Liberty view at the tt and ss corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
@@ -14,7 +14,8 @@ You need the following on the machine:
 
 - Debian with Python 3.11 (`python3.11`)
 - the ihp-sg13g2 kit at `$PDK_ROOT`
-- `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys` and `openroad` on `PATH`
+- `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys`, `openroad`, `iverilog` and `vvp` on `PATH`
+- OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`)
 - the Python package registry, the first time that `make` creates the virtual environment
 
 `signoff` is a tool that the project needs and does not ship. It judges the built cells against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names each open item with its reason.
@@ -40,13 +41,15 @@ The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each
 
 lclayout routes each row cell from the placement committed beside its CDL (`cells/CELL.placement.json`), because its placer can choose differently from one run to the next. After you change a CDL, run `make placements` to let lclayout place the cell anew, and commit the placement with the CDL.
 
+`make bank_core` places and routes kuio_bank_core in `build/bank_core/` with the row cells as they are drawn now, and `make tb` and `make tb_routed` run its testbench on the RTL and on the routed netlist (Core block kuio_bank_core, sections Building and Testbench).
+
 Run the tests with:
 
 ```
 make check
 ```
 
-This rebuilds both cells and their views from source as `make` does, runs the unit tests with pytest, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds both cells and their views from source as `make` does, places and routes kuio_bank_core, runs the unit tests with pytest, runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -58,8 +61,11 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 | `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
+| `rtl/` | Verilog of the core block kuio_bank_core |
+| `tb/` | the core block's testbench and the script that runs it in Icarus Verilog |
+| `flow/bank_core/` | ORFS configuration, constraints and run script of kuio_bank_core |
 | `tests/` | pytest tests, with `cases/` for the project's own inputs |
-| `doc/` | datasheets (`doc/cells/`), design review and planned cells |
+| `doc/` | datasheets (`doc/cells/`), the core block, design review and planned cells |
 
 `build/` holds every generated file and is not committed.
 
