@@ -171,4 +171,16 @@ and gave the same routed ODB.
 signoff's routed check passed on this block (``signoff run signoff/kuio.toml
 --only routed``: both row cells used as drawn, 720 devices matched in LVS,
 no violation in the kit's KLayout DRC). signoff notes that it does not check
-the block's timing, antennas and density there.
+the block's timing, antennas and density there. Three probes on the same
+block covered them once, and none of them runs in ``make check``:
+
+- OpenSTA with the kit's slow Liberty, ``lib/kuio_ss.lib`` and the flow's
+  SPEF gave a worst setup slack of 7.12 ns and a worst hold slack of 0.30 ns.
+- The kit's ``run_drc.py --antenna_only`` found no violation. The flow's own
+  antenna repair found none either, but it skips the row cells' pins, whose
+  LEF has no antenna figures yet.
+- The kit's ``run_drc.py --density_only`` failed. Metal1 reaches 9.2 % and
+  Metal2 to Metal5 19 to 23 % against a minimum of 35 %, Activ reaches 12.2 %
+  against 35 % and GatPoly 11.6 % against 15 %. The flow's metal fill placed
+  no Metal1 and no Activ or GatPoly fill, so the block needs the fill of the
+  chip that it is placed in.
