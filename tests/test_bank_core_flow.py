@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "bank_core" / "run.sh"
 
@@ -26,28 +28,51 @@ def test_missing_flow_fails(tmp_path):
     assert "no ORFS Makefile" in result.stderr
 
 
-def test_missing_row_cell_gds_fails(tmp_path):
-    # copy the flow and the committed views into a project with no build folder
-    project = tmp_path / "project"
-    shutil.copytree(ROOT / "flow", project / "flow")
-    shutil.copytree(ROOT / "lef", project / "lef")
-    shutil.copytree(ROOT / "lib", project / "lib")
-    result = run_flow(tmp_path / "work", script=project / "flow" / "bank_core" / "run.sh")
-    assert result.returncode == 1
-    assert "build/gds/kuio_pre_nand2.gds not found; run make cells first" in result.stderr
-    assert not (tmp_path / "work" / "flow.log").exists()
-
-
-def test_liberty_without_row_cell_fails(tmp_path):
-    # give the copy its GDS but a typical Liberty file without the NAND2
+def project_copy(tmp_path):
+    # copy the flow and the committed views, with empty stand-ins for the row-cell GDS
     project = tmp_path / "project"
     for folder in ("flow", "lef", "lib"):
         shutil.copytree(ROOT / folder, project / folder)
     (project / "build" / "gds").mkdir(parents=True)
     for cell in ("kuio_pre_nand2", "kuio_pre_nor2"):
         (project / "build" / "gds" / f"{cell}.gds").write_bytes(b"")
-    liberty = project / "lib" / "kuio_tt.lib"
-    liberty.write_text(liberty.read_text().replace("cell (kuio_pre_nand2)", "cell (other)"))
+    return project
+
+
+def test_missing_row_cell_gds_fails(tmp_path):
+    project = project_copy(tmp_path)
+    (project / "build" / "gds" / "kuio_pre_nor2.gds").unlink()
     result = run_flow(tmp_path / "work", script=project / "flow" / "bank_core" / "run.sh")
     assert result.returncode == 1
-    assert "lacks kuio_pre_nand2" in result.stderr
+    assert "build/gds/kuio_pre_nor2.gds not found; run make cells first" in result.stderr
+    assert not (tmp_path / "work" / "flow.log").exists()
+
+
+@pytest.mark.parametrize("liberty, cell", [
+    ("kuio_tt.lib", "kuio_pre_nand2"),
+    ("kuio_ss.lib", "kuio_pre_nor2"),
+])
+def test_liberty_without_row_cell_fails(tmp_path, liberty, cell):
+    project = project_copy(tmp_path)
+    path = project / "lib" / liberty
+    path.write_text(path.read_text().replace(f"cell ({cell})", "cell (other)"))
+    result = run_flow(tmp_path / "work", script=project / "flow" / "bank_core" / "run.sh")
+    assert result.returncode == 1
+    assert f"{liberty} lacks {cell}" in result.stderr
+
+
+@pytest.mark.parametrize("recipe, message", [
+    ("\t@echo stage output; exit 3\n", "stage output"),
+    ("\t@echo ran without results\n", "ran without results"),
+])
+def test_failed_flow_fails(tmp_path, recipe, message):
+    # stand in for ORFS with a Makefile that fails, or that writes no final ODB and GDS
+    project = project_copy(tmp_path)
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("all:\n" + recipe)
+    result = run_flow(tmp_path / "work", script=project / "flow" / "bank_core" / "run.sh",
+                      FLOW_HOME=str(flow_home))
+    assert result.returncode == 1
+    assert "flow: FAIL" in result.stderr
+    assert message in result.stdout

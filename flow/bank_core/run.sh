@@ -28,10 +28,14 @@ for cell in kuio_pre_nand2 kuio_pre_nor2; do
         fi
     done
 done
-if ! grep -q "cell (kuio_pre_nand2)" "$root/lib/kuio_tt.lib"; then
-    echo "error: $root/lib/kuio_tt.lib lacks kuio_pre_nand2" >&2
-    exit 1
-fi
+for liberty in "$root/lib/kuio_tt.lib" "$root/lib/kuio_ss.lib"; do
+    for cell in kuio_pre_nand2 kuio_pre_nor2; do
+        if ! grep -q "cell ($cell)" "$liberty" 2>/dev/null; then
+            echo "error: $liberty lacks $cell" >&2
+            exit 1
+        fi
+    done
+done
 
 # start from an empty work folder, so every stage runs
 rm -rf "$work"
