@@ -37,9 +37,13 @@ verilog: characterize
 	$(call timed,verilog,rm -rf build/verilog && $(PY) -m kuballast.views.verilog build/lib/kuio_tt.lib build/verilog \
 		$(foreach cell,$(ROW_CELLS),cells/$(cell).cdl))
 
-# let lclayout place the row cells anew and keep the placements in cells/
+# choose new placements for the row cells, or only for CELLS, and keep them in cells/
+CELLS ?= $(ROW_CELLS)
+
 placements: $(VENV)/installed
-	$(PY) -m kuballast.rowcells.generate --place $(ROW_CELLS)
+	@unknown="$(filter-out $(ROW_CELLS),$(CELLS))"; if [ -n "$$unknown" ] || [ -z "$(strip $(CELLS))" ]; then \
+		echo "error: CELLS='$(CELLS)' must name row cells of this library: $(ROW_CELLS)" >&2; exit 2; fi
+	$(PY) -m kuballast.rowcells.generate --place $(CELLS)
 
 # copy freshly built views over the committed ones, and write the datasheets from them
 views: all
@@ -68,7 +72,7 @@ datasheets: $(VENV)/installed
 	$(PY) -m kuballast.datasheet $(ROW_CELLS)
 
 test: $(VENV)/installed
-	$(call timed,unit tests,$(PY) -m pytest -q)
+	$(call timed,unit tests,$(PY) -m pytest -v)
 
 # pass only on a last line of SIGNOFF PASS or SIGNOFF OPEN
 signoff:

@@ -140,9 +140,11 @@ testbench must fail on each one. They are in ``tests/cases/bank_core/``.
 Figures
 -------
 
-The flow run of 2026-12-19 (``flow/bank_core/run.sh build/bank_core`` with
-``NUM_CORES=4``, 59 s) gave these figures. A second run on 2 cores took 63 s
-and gave the same routed ODB.
+The flow run inside ``make check`` on 8 cores (``flow/bank_core/run.sh
+build/bank_core``, 65 s), with the row cells that share their output and
+fill their sources and drains with contacts, gave these figures. An earlier
+run with the first layout of the row cells gave the same figures except one
+more fill cell.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +159,7 @@ and gave the same routed ODB.
    * - Cells, without fill
      - 54
    * - Fill cells
-     - 2,885
+     - 2,884
    * - Utilisation
      - 10.2 %
    * - Row cells
@@ -168,17 +170,20 @@ and gave the same routed ODB.
    * - Setup and hold TNS at the typical corner
      - 0 ns
 
-signoff's routed check passed on this block (``signoff run signoff/kuio.toml
---only routed``: both row cells used as drawn, 720 devices matched in LVS,
-no violation in the kit's KLayout DRC). signoff notes that it does not check
-the block's timing, antennas and density there. Three probes on the same
-block covered them once, and none of them runs in ``make check``:
+signoff's routed check passed on this block in the same ``make check``
+(both row cells used as drawn, 720 devices matched in LVS, no violation in
+the kit's KLayout DRC). signoff notes that it does not check the block's
+timing, antennas and density there. The flow's own antenna check, which now
+reads the row cells' antenna figures from their LEF, found no net and no
+pin violation after global and after detailed routing. Three probes on the
+block with the first layout of the row cells covered timing, antennas and
+density once, and none of them runs in ``make check``:
 
 - OpenSTA with the kit's slow Liberty, ``lib/kuio_ss.lib`` and the flow's
   SPEF gave a worst setup slack of 7.12 ns and a worst hold slack of 0.30 ns.
 - The kit's ``run_drc.py --antenna_only`` found no violation. The flow's own
-  antenna repair found none either, but it skips the row cells' pins, whose
-  LEF has no antenna figures yet.
+  antenna repair found none either, but at that time it skipped the row
+  cells' pins, whose LEF had no antenna figures.
 - The kit's ``run_drc.py --density_only`` failed. Metal1 reaches 9.2 % and
   Metal2 to Metal5 19 to 23 % against a minimum of 35 %, Activ reaches 12.2 %
   against 35 % and GatPoly 11.6 % against 15 %. The flow's metal fill placed

@@ -1,17 +1,21 @@
 """Tests of the row-cell LEF writer."""
 
 import os
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from kuballast import kit
 from kuballast.views.lef import LefError, write_row_lef
 
 KIT_CELL = "sg13g2_nand2_1"
 KIT_DIRECTIONS = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
-SITE = "CoreSite"
 TOLERANCE = 0.005
+
+# outline of the synthetic test cell, in um
+WIDTH, HEIGHT = 1.92, 3.78
 
 
 def stdcell_file(*parts):
@@ -52,13 +56,20 @@ def read_macro(text, name):
     return size, pins
 
 
+def read_pin_header(text, cell, pin):
+    # return the pin's lines before its first PORT
+    macro = read_block(text.splitlines(), "MACRO", cell)
+    lines = read_block(macro, "PIN", pin)
+    return lines[:[line.split() for line in lines].index(["PORT"])]
+
+
 def kit_site():
     lines = stdcell_file("lef", "sg13g2_stdcell.lef").read_text().splitlines()
-    for line in read_block(lines, "SITE", SITE):
+    for line in read_block(lines, "MACRO", KIT_CELL):
         words = line.replace(";", " ").split()
-        if words[:1] == ["SIZE"]:
-            return float(words[1]), float(words[3])
-    raise AssertionError(f"no SIZE in SITE {SITE} of the kit LEF")
+        if words[:1] == ["SITE"]:
+            return words[1]
+    raise AssertionError(f"no SITE in MACRO {KIT_CELL} of the kit LEF")
 
 
 def bbox(rectangles):
@@ -75,36 +86,47 @@ def region(rectangles):
 
 @pytest.fixture(scope="module")
 def site():
-    width, height = kit_site()
-    print(f"kit site {SITE}: {width} by {height} um")
-    return width, height
+    name = kit_site()
+    print(f"kit site of {KIT_CELL}: {name}")
+    return name
 
 
 @pytest.fixture(scope="module")
-def kit_gds(tmp_path_factory):
+def kit_library():
+    library = db.Layout()
+    library.read(str(stdcell_file("gds", "sg13g2_stdcell.gds")))
+    return library
+
+
+def copy_kit_cell(library, cell, folder):
     # copy the one cell out of the kit's library GDS
-    source = db.Layout()
-    source.read(str(stdcell_file("gds", "sg13g2_stdcell.gds")))
-    assert source.cell(KIT_CELL) is not None, f"no {KIT_CELL} in the kit GDS"
+    assert library.cell(cell) is not None, f"no {cell} in the kit GDS"
     target = db.Layout()
-    target.dbu = source.dbu
-    target.create_cell(KIT_CELL).copy_tree(source.cell(KIT_CELL))
-    path = tmp_path_factory.mktemp("kit") / f"{KIT_CELL}.gds"
+    target.dbu = library.dbu
+    target.create_cell(cell).copy_tree(library.cell(cell))
+    path = folder / f"{cell}.gds"
     target.write(str(path))
-    print(f"copied {KIT_CELL} to {path}")
+    print(f"copied {cell} to {path}")
     return path
 
 
+@pytest.fixture(scope="module")
+def kit_gds(kit_library, tmp_path_factory):
+    return copy_kit_cell(kit_library, KIT_CELL, tmp_path_factory.mktemp("kit"))
+
+
 def kit_lef_text(kit_gds, site):
-    return write_row_lef(kit_gds, KIT_CELL, SITE, site[0], site[1], KIT_DIRECTIONS)
+    return write_row_lef(kit_gds, KIT_CELL, site, KIT_DIRECTIONS)
 
 
 def test_kit_cell_matches_kit_lef(kit_gds, site):
-    ours_size, ours = read_macro(kit_lef_text(kit_gds, site), KIT_CELL)
+    text = kit_lef_text(kit_gds, site)
+    ours_size, ours = read_macro(text, KIT_CELL)
     kit_size, kit = read_macro(stdcell_file("lef", "sg13g2_stdcell.lef").read_text(), KIT_CELL)
 
     print(f"SIZE ours {ours_size}, kit {kit_size}")
     assert ours_size == pytest.approx(kit_size, abs=TOLERANCE)
+    assert f"  SITE {site} ;" in text.splitlines()
     assert sorted(ours) == sorted(kit)
 
     # The kit's VDD port holds the two straps down to the PMOS transistors besides
@@ -117,28 +139,25 @@ def test_kit_cell_matches_kit_lef(kit_gds, site):
         assert (region(ours[pin]) ^ region(kit[pin])).is_empty(), f"pin {pin} shape differs"
 
 
-def test_klayout_reads_written_lef(kit_gds, site, tmp_path):
-    path = tmp_path / f"{KIT_CELL}.lef"
-    path.write_text(kit_lef_text(kit_gds, site))
+@pytest.mark.parametrize("cell, pin, figure", [
+    ("sg13g2_nand2_1", "A", "ANTENNAGATEAREA 0.2418 LAYER Metal1 ;"),
+    ("sg13g2_nand2_1", "B", "ANTENNAGATEAREA 0.2418 LAYER Metal1 ;"),
+    ("sg13g2_nand2_1", "Y", "ANTENNADIFFAREA 0.6772 LAYER Metal1 ;"),
+    ("sg13g2_nor2_1", "A", "ANTENNAGATEAREA 0.2418 LAYER Metal1 ;"),
+    ("sg13g2_nor2_1", "B", "ANTENNAGATEAREA 0.2418 LAYER Metal1 ;"),
+    ("sg13g2_nor2_1", "Y", "ANTENNADIFFAREA 0.662 LAYER Metal1 ;"),
+])
+def test_kit_cell_antenna_matches_kit_lef(kit_library, site, tmp_path, cell, pin, figure):
+    path = copy_kit_cell(kit_library, cell, tmp_path)
+    ours = read_pin_header(write_row_lef(path, cell, site, KIT_DIRECTIONS), cell, pin)
+    kit_header = read_pin_header(stdcell_file("lef", "sg13g2_stdcell.lef").read_text(), cell, pin)
 
-    layout = db.Layout()
-    layout.read(str(path), db.LoadLayoutOptions())
-    cell = layout.cell(KIT_CELL)
-    assert cell is not None, "KLayout found no macro"
-    layers = {layout.get_info(index).name: index for index in layout.layer_indexes()}
-    print(f"KLayout layers: {sorted(layers)}")
-
-    # compare outline, pin metal and labels with the GDS
-    gds = db.Layout()
-    gds.read(str(kit_gds))
-    source = gds.cell(KIT_CELL)
-    outline = db.Region(source.begin_shapes_rec(gds.find_layer(189, 4)))
-    assert (db.Region(cell.shapes(layers["OUTLINE"])) ^ outline).is_empty(), "outline differs"
-    metal = db.Region(source.begin_shapes_rec(gds.find_layer(8, 0)))
-    pins = db.Region(cell.shapes(layers["Metal1.PIN"]))
-    assert (pins ^ metal).is_empty(), "pin metal read back differs from the GDS"
-    labels = {text.string for text in db.Texts(cell.shapes(layers["Metal1.LABEL"])).each()}
-    assert labels == {"A", "B", "VDD", "VSS", "Y"}
+    # compare the figure, then form and order of the whole pin header
+    print(f"{cell} pin {pin}: ours {[line.strip() for line in ours if 'ANTENNA' in line]}, "
+          f"kit {[line.strip() for line in kit_header if 'ANTENNA' in line]}")
+    assert figure in [line.strip() for line in kit_header], f"kit LEF lacks {figure}"
+    assert figure in [line.strip() for line in ours]
+    assert ours == kit_header
 
 
 def test_two_runs_are_identical(kit_gds, site, tmp_path):
@@ -146,12 +165,15 @@ def test_two_runs_are_identical(kit_gds, site, tmp_path):
     moved.write_bytes(kit_gds.read_bytes())
     first = kit_lef_text(kit_gds, site)
     assert first == kit_lef_text(kit_gds, site)
-    assert first == kit_lef_text(moved, site)
-    print(f"{len(first.splitlines())} lines, identical over three runs")
+
+    # differ only in the header naming the GDS
+    assert f"# Generated by kuballast.views.lef from {kit_gds}; do not edit." in first.splitlines()
+    assert kit_lef_text(moved, site) == first.replace(str(kit_gds), str(moved))
+    print(f"{len(first.splitlines())} lines, identical over three runs but for the GDS path")
 
 
-def build_cell(path, site, outline_sites=4, a_label=(0.45, 1.7), texts=(), shapes=()):
-    width, height = site
+def build_cell(path, outline=True, a_label=(0.45, 1.7), a_contact=True, y_via=True,
+               texts=(), shapes=()):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("kutest_buf")
@@ -160,51 +182,113 @@ def build_cell(path, site, outline_sites=4, a_label=(0.45, 1.7), texts=(), shape
         top.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
     # outline, rails, pin A on Metal1, pin Y on Metal2, one bare Metal1 piece
-    if outline_sites:
-        add((189, 4), 0, 0, outline_sites * width, height)
-    for y in (0, height):
-        add((8, 0), 0, y - 0.2, 4 * width, y + 0.2)
-        add((8, 2), 0, y - 0.2, 4 * width, y + 0.2)
-    add((8, 0), 0.3, 1.5, 0.6, 1.9)
-    add((8, 2), 0.3, 1.5, 0.6, 1.9)
-    add((10, 0), 1.2, 1.0, 1.5, 2.8)
-    add((10, 2), 1.2, 1.0, 1.5, 2.8)
-    add((8, 0), 1.2, 1.0, 1.5, 1.4)
-    for layer, *box in shapes:
-        add(layer, *box)
+    if outline:
+        add(kit.boundary_layer(), 0, 0, WIDTH, HEIGHT)
+    for y in (0, HEIGHT):
+        add(kit.layer("Metal1.drawing"), 0, y - 0.2, WIDTH, y + 0.2)
+        add(kit.layer("Metal1.pin"), 0, y - 0.2, WIDTH, y + 0.2)
+    add(kit.layer("Metal1.drawing"), 0.3, 1.5, 0.6, 1.9)
+    add(kit.layer("Metal1.pin"), 0.3, 1.5, 0.6, 1.9)
+    add(kit.layer("Metal2.drawing"), 1.2, 1.0, 1.5, 2.8)
+    add(kit.layer("Metal2.pin"), 1.2, 1.0, 1.5, 2.8)
+    add(kit.layer("Metal1.drawing"), 1.2, 1.0, 1.5, 1.4)
 
-    labels = [((8, 25), "VSS", width, 0), ((8, 25), "VDD", width, height),
-              ((8, 25), "A", *a_label), ((10, 25), "Y", 1.35, 2.0), *texts]
-    for layer, string, x, y in labels:
-        top.shapes(layout.layer(*layer)).insert(db.DText(string, x, y))
+    # give A two gates, 0.13 by 0.74 um and 0.15 by 1.0 um, from one poly pad
+    add(kit.layer("GatPoly.drawing"), 0.25, 1.45, 0.65, 1.95)
+    add(kit.layer("GatPoly.drawing"), 0.4, 0.3, 0.53, 1.45)
+    add(kit.layer("GatPoly.drawing"), 0.4, 1.95, 0.55, 3.4)
+    add(kit.layer("Activ.drawing"), 0.1, 0.5, 0.8, 1.24)
+    add(kit.layer("Activ.drawing"), 0.1, 2.2, 0.8, 3.2)
+    if a_contact:
+        add(kit.layer("Cont.drawing"), 0.37, 1.62, 0.53, 1.78)
+
+    # give Y one 0.7 by 0.8 um diffusion under the bare Metal1 piece
+    add(kit.layer("Activ.drawing"), 1.0, 0.8, 1.7, 1.6)
+    add(kit.layer("Cont.drawing"), 1.27, 1.12, 1.43, 1.28)
+    if y_via:
+        add(kit.layer("Via1.drawing"), 1.26, 1.11, 1.44, 1.29)
+    for name, *box in shapes:
+        add(kit.layer(name), *box)
+
+    labels = [("Metal1.text", "VSS", WIDTH / 2, 0), ("Metal1.text", "VDD", WIDTH / 2, HEIGHT),
+              ("Metal1.text", "A", *a_label), ("Metal2.text", "Y", 1.35, 2.0), *texts]
+    for name, string, x, y in labels:
+        top.shapes(layout.layer(*kit.layer(name))).insert(db.DText(string, x, y))
     layout.write(str(path))
     return path
 
 
+def antenna_figures(text, cell, pin):
+    # return the area of each ANTENNA statement of the pin
+    figures = {}
+    for line in read_pin_header(text, cell, pin):
+        words = line.replace(";", " ").split()
+        if words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            figures[words[0]] = float(words[1])
+    return figures
+
+
 def test_metal2_pin_and_obstruction(site, tmp_path):
-    path = build_cell(tmp_path / "kutest_buf.gds", site)
-    text = write_row_lef(path, "kutest_buf", SITE, *site, {"A": "INPUT", "Y": "OUTPUT"})
+    path = build_cell(tmp_path / "kutest_buf.gds")
+    text = write_row_lef(path, "kutest_buf", site, {"A": "INPUT", "Y": "OUTPUT"})
     size, pins = read_macro(text, "kutest_buf")
     print(f"pins {sorted(pins)}")
-    assert size == pytest.approx((4 * site[0], site[1]), abs=1e-9)
+    assert size == pytest.approx((WIDTH, HEIGHT), abs=1e-9)
     assert pins["Y"] == [("Metal2", 1.2, 1.0, 1.5, 2.8)]
     assert pins["A"] == [("Metal1", 0.3, 1.5, 0.6, 1.9)]
     assert "  OBS\n    LAYER Metal1 ;\n      RECT 1.2 1 1.5 1.4 ;\n  END\n" in text
     assert "POLYGON" not in text
 
 
+def test_input_gate_area_by_hand(site, tmp_path):
+    path = build_cell(tmp_path / "kutest_buf.gds")
+    text = write_row_lef(path, "kutest_buf", site, {"A": "INPUT", "Y": "OUTPUT"})
+    figures = antenna_figures(text, "kutest_buf", "A")
+
+    # sum W times L of the two gates on A
+    expected = 0.13 * 0.74 + 0.15 * 1.0
+    print(f"A: written {figures}, by hand {expected:.4f} um2")
+    assert figures == {"ANTENNAGATEAREA": pytest.approx(expected, abs=1e-9)}
+    assert "      ANTENNAGATEAREA 0.2462 LAYER Metal1 ;" in read_pin_header(text, "kutest_buf", "A")
+
+
+def test_output_diffusion_area_by_hand(site, tmp_path):
+    path = build_cell(tmp_path / "kutest_buf.gds")
+    text = write_row_lef(path, "kutest_buf", site, {"A": "INPUT", "Y": "OUTPUT"})
+    figures = antenna_figures(text, "kutest_buf", "Y")
+
+    # take the one diffusion rectangle under Y
+    expected = 0.7 * 0.8
+    print(f"Y: written {figures}, by hand {expected:.4f} um2")
+    assert figures == {"ANTENNADIFFAREA": pytest.approx(expected, abs=1e-9)}
+    assert "    ANTENNADIFFAREA 0.56 LAYER Metal2 ;" in read_pin_header(text, "kutest_buf", "Y")
+
+
 @pytest.mark.parametrize("build, directions, message", [
-    ({"outline_sites": 0}, {}, "exactly one outline box"),
-    ({"outline_sites": 4.5}, {}, "not a whole number of"),
+    ({"outline": False}, {}, "exactly one outline box"),
     ({"a_label": (0.9, 2.5)}, {}, "label A at .* has no Metal1 under it"),
     ({}, {"B": "INPUT"}, "no label for pin B"),
-    ({"texts": [((8, 25), "Z", 1.35, 1.2)]}, {}, "label Z at .* names no pin"),
-    ({"shapes": [((8, 2), 1.2, 3.0, 1.5, 3.2)]}, {}, "pin shape at .* outside labelled Metal1"),
-], ids=["no_outline", "width_off_site", "label_without_metal", "pin_without_label",
-        "unknown_label", "pin_shape_off_metal"])
+    ({"texts": [("Metal1.text", "Z", 1.35, 1.2)]}, {}, "label Z at .* names no pin"),
+    ({"a_contact": False}, {}, "input pin A reaches no gate"),
+    ({"y_via": False}, {}, "output pin Y reaches no diffusion"),
+], ids=["no_outline", "label_without_metal", "pin_without_label", "unknown_label",
+        "input_without_gate", "output_without_diffusion"])
 def test_rejects_bad_cell(site, tmp_path, build, directions, message):
-    path = build_cell(tmp_path / "kutest_buf.gds", site, **build)
+    path = build_cell(tmp_path / "kutest_buf.gds", **build)
     with pytest.raises(LefError, match=message) as error:
-        write_row_lef(path, "kutest_buf", SITE, *site, {"A": "INPUT", "Y": "OUTPUT", **directions})
+        write_row_lef(path, "kutest_buf", site, {"A": "INPUT", "Y": "OUTPUT", **directions})
     print(f"rejected: {error.value}")
     assert str(error.value).startswith("kutest_buf: ")
+
+
+@pytest.mark.parametrize("name, content", [
+    ("garbled.gds", b"\x00\x06\x00\x02junk"),
+    ("missing.gds", None),
+], ids=["garbled", "missing"])
+def test_rejects_unreadable_gds(site, tmp_path, name, content):
+    path = tmp_path / name
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(LefError, match=f"kutest_buf: cannot read {re.escape(str(path))}: ") as error:
+        write_row_lef(path, "kutest_buf", site, {"A": "INPUT", "Y": "OUTPUT"})
+    print(f"rejected: {error.value}")

@@ -1,6 +1,8 @@
 # Row-cell generator tests
 
+import json
 import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -86,9 +88,9 @@ def test_missing_subcircuit_fails():
         generate.read_cdl(CELLS / "kuio_pre_nand2.cdl", "kuio_pre_nor2")
 
 
-def _schematic(model, width):
+def _schematic(model, width, length=0.13):
     return generate.Schematic("probe", ["A", "Y", "VDD", "VSS"], {"A": "INPUT", "Y": "OUTPUT"},
-                              [generate.Device("MX", model, width, 0.13)])
+                              [generate.Device("MX", model, width, length)])
 
 
 @pytest.mark.parametrize("model, limit", [("sg13_lv_nmos", "max_nmos_width"), ("sg13_lv_pmos", "max_pmos_width")])
@@ -98,6 +100,36 @@ def test_width_limit(model, limit):
     generate.check_sizes(_schematic(model, widest), tech)
     with pytest.raises(generate.GenerateError, match="at most"):
         generate.check_sizes(_schematic(model, round(widest + 0.005, 3)), tech)
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_least_width(model):
+    tech = techfile.row_tech()
+    least = kit.rule("Act_a")
+    generate.check_sizes(_schematic(model, least), tech)
+    with pytest.raises(generate.GenerateError, match=r"MX \(.*\) is 0.145 um wide, below .*rule Act_a"):
+        generate.check_sizes(_schematic(model, round(least - 0.005, 3)), tech)
+
+
+@pytest.mark.parametrize("step", [0.005, -0.005])
+def test_gate_length_other_than_drawn_fails(step):
+    tech = techfile.row_tech()
+    length = kit.rule("Gat_a")
+    generate.check_sizes(_schematic("sg13_lv_nmos", 0.5, length), tech)
+    with pytest.raises(generate.GenerateError, match="MX .* um long; .*rule Gat_a"):
+        generate.check_sizes(_schematic("sg13_lv_nmos", 0.5, round(length + step, 3)), tech)
+
+
+@pytest.mark.parametrize("case, rule", [("narrow_device", "Act_a"), ("long_gate", "Gat_a")])
+def test_undrawable_device_fails_before_lclayout(tmp_path, case, rule):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "kuio_pre_nor2.cdl").write_text((CASES / f"{case}.cdl").read_text())
+    (cells / "kuio_pre_nor2.placement.json").write_text((CELLS / "kuio_pre_nor2.placement.json").read_text())
+    with pytest.raises(generate.GenerateError, match=rule) as error:
+        generate.generate("kuio_pre_nor2", build=tmp_path / "build", cells_dir=cells)
+    print(f"refused: {error.value}")
+    assert not (tmp_path / "build" / "rowcells" / "kuio_pre_nor2").exists(), "lclayout ran"
 
 
 def test_lclayout_netlist_renames_models(tmp_path):
@@ -166,20 +198,43 @@ def test_finish_fails_on_missing_cell(tmp_path):
 
 
 def test_generation_repeats(tmp_path):
-    # the same netlist gives the same layout twice
-    shapes = []
-    for run in ("first", "second"):
+    # the same netlist gives the same bytes twice, in folders of different names
+    built = []
+    for run in ("first", "second-run"):
         print(f"generating kuio_pre_nor2, {run} run", flush=True)
-        gds = generate.generate("kuio_pre_nor2", build=tmp_path / run, cells_dir=CELLS)
-        layout = db.Layout()
-        layout.read(str(gds))
-        cell = layout.cell("kuio_pre_nor2")
-        shapes.append({layout.get_info(li).to_s(): db.Region(cell.shapes(li)) for li in layout.layer_indexes()})
-    assert shapes[0].keys() == shapes[1].keys()
-    for name in shapes[0]:
-        assert (shapes[0][name] ^ shapes[1][name]).is_empty(), name
-    assert (tmp_path / "first/lef/kuio_pre_nor2.lef").read_text().replace("first", "") == \
-        (tmp_path / "second/lef/kuio_pre_nor2.lef").read_text().replace("second", "")
+        built.append(generate.generate("kuio_pre_nor2", build=tmp_path / run, cells_dir=CELLS))
+    assert built[0].read_bytes() == built[1].read_bytes()
+    lefs = [(tmp_path / run / "lef/kuio_pre_nor2.lef").read_text() for run in ("first", "second-run")]
+    assert f"from {built[0]};" in lefs[0]
+    assert lefs[0].replace(str(built[0]), "") == lefs[1].replace(str(built[1]), "")
+
+
+def _gate_areas(cdl):
+    # sum W times L of the gates on each net, from the CDL's device lines
+    areas = {}
+    for line in Path(cdl).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("M"):
+            sizes = dict(word.lower().split("=") for word in words[6:])
+            width, length = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
+            areas[words[2]] = areas.get(words[2], 0) + width * length
+    return areas
+
+
+def _antenna(lef_text, pin, keyword):
+    block = lef_text[lef_text.index(f"  PIN {pin}\n"):lef_text.index(f"  END {pin}\n")]
+    return float(re.search(rf"{keyword} ([0-9.]+) LAYER", block).group(1))
+
+
+@pytest.mark.parametrize("cell", ["kuio_pre_nand2", "kuio_pre_nor2"])
+def test_gate_antenna_area_is_the_schematic_area(tmp_path, cell):
+    generate.generate(cell, build=tmp_path, cells_dir=CELLS)
+    text = (tmp_path / "lef" / f"{cell}.lef").read_text()
+    hand = _gate_areas(CELLS / f"{cell}.cdl")
+    for pin in ("A", "B"):
+        print(f"{cell} {pin}: LEF {_antenna(text, pin, 'ANTENNAGATEAREA')}, W x L {hand[pin]:.4f} um2")
+        assert _antenna(text, pin, "ANTENNAGATEAREA") == pytest.approx(hand[pin], abs=5e-5)
+    assert "ANTENNAMODEL OXIDE1" in text and _antenna(text, "Y", "ANTENNADIFFAREA") > 0
 
 
 def test_missing_placement_fails(tmp_path):
@@ -190,13 +245,123 @@ def test_missing_placement_fails(tmp_path):
         generate.generate("kuio_pre_nor2", build=tmp_path / "build", cells_dir=cells)
 
 
-def test_placement_of_another_cell_fails(tmp_path):
+def _stale_setup(tmp_path, cdl_text, placement_text):
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "kuio_pre_nor2.cdl").write_text((CELLS / "kuio_pre_nor2.cdl").read_text())
-    (cells / "kuio_pre_nor2.placement.json").write_text((CELLS / "kuio_pre_nand2.placement.json").read_text())
-    with pytest.raises(generate.GenerateError, match="lclayout failed on kuio_pre_nor2"):
+    (cells / "kuio_pre_nor2.cdl").write_text(cdl_text)
+    (cells / "kuio_pre_nor2.placement.json").write_text(placement_text)
+    return cells
+
+
+def _edited_placement(edit):
+    record = json.loads((CELLS / "kuio_pre_nor2.placement.json").read_text())
+    edit(record)
+    return json.dumps(record)
+
+
+def _swap_rows(record):
+    record["transistor_locations"]["N0"], record["transistor_locations"]["P0"] = \
+        record["transistor_locations"]["P0"], record["transistor_locations"]["N0"]
+
+
+def _same_spot(record):
+    record["transistor_locations"]["N1"] = record["transistor_locations"]["N0"]
+
+
+def _another_cell(record):
+    record.update(json.loads((CELLS / "kuio_pre_nand2.placement.json").read_text()))
+
+
+@pytest.mark.parametrize("cdl, placement, message", [
+    ("renamed_net.cdl", None, "stale, P0 is placed as VDD A NET1 and the netlist has"),
+    ("extra_device.cdl", None, "stale, it places"),
+    (None, "{not json", "unreadable placement"),
+    (None, _another_cell, "placement of kuio_pre_nand2, not of kuio_pre_nor2"),
+    (None, _swap_rows, "puts N0 at \\(0, 1\\)"),
+    (None, _same_spot, "puts N1 at \\(0, 0\\)"),
+], ids=["renamed_net", "extra_device", "garbled", "another_cell", "nmos_in_pmos_row", "same_spot"])
+def test_stale_placement_fails_with_the_command(tmp_path, cdl, placement, message):
+    cdl_text = (CASES / cdl if cdl else CELLS / "kuio_pre_nor2.cdl").read_text()
+    if placement is None:
+        placement_text = (CELLS / "kuio_pre_nor2.placement.json").read_text()
+    elif callable(placement):
+        placement_text = _edited_placement(placement)
+    else:
+        placement_text = placement
+    cells = _stale_setup(tmp_path, cdl_text, placement_text)
+    with pytest.raises(generate.GenerateError, match=message) as error:
         generate.generate("kuio_pre_nor2", build=tmp_path / "build", cells_dir=cells)
+    print(f"refused: {error.value}")
+    assert "make placements CELLS=kuio_pre_nor2" in str(error.value)
+    assert not list((tmp_path / "build").rglob("*.lclayout.log")), "lclayout ran"
+
+
+def _transistor(kind, name, source, gate, drain):
+    from lclayout.data_types import ChannelType, Transistor
+    channel = ChannelType.NMOS if kind == "n" else ChannelType.PMOS
+    return Transistor(channel, source, gate, drain, name=name)
+
+
+def test_row_diffusions_share_equal_neighbours():
+    row = [_transistor("p", "P0", "VDD", "A", "Y"), _transistor("p", "P1", "Y", "B", "VDD")]
+    widths = {"P0": 1.2, "P1": 1.0}
+    assert generate._row_diffusions(row, widths) == [("VDD", 1.2), ("Y", 1.2), ("VDD", 1.0)]
+    apart = [row[0], None, row[1]]
+    assert generate._row_diffusions(apart, widths) == [("VDD", 1.2), ("Y", 1.2), ("Y", 1.0), ("VDD", 1.0)]
+
+
+def test_output_diffusion_by_hand():
+    from lclayout.data_types import Cell
+    widths = {"N0": 0.95, "N1": 0.95, "P0": 1.2, "P1": 1.2}
+    lower = [_transistor("n", "N0", "Y", "A", "NET1"), _transistor("n", "N1", "NET1", "B", "VSS")]
+
+    # Y shared between the PMOS, then Y at both outer ends
+    for upper, expected in (([_transistor("p", "P0", "VDD", "A", "Y"), _transistor("p", "P1", "Y", "B", "VDD")],
+                             0.95 + 1.2),
+                            ([_transistor("p", "P0", "Y", "A", "VDD"), _transistor("p", "P1", "VDD", "B", "Y")],
+                             0.95 + 2 * 1.2)):
+        cell = Cell(2)
+        cell.lower, cell.upper = lower, upper
+        assert generate.output_diffusion(cell, {"Y"}, widths) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", ["as found", "reversed"])
+def test_candidates_share_the_output_in_either_order(tmp_path, monkeypatch, order):
+    from lclayout.place import euler_placer
+    real = euler_placer._find_optimal_single_row_placements
+
+    # hand the rows over in both orders; the choice must not change
+    def rows(graph):
+        found = real(graph)
+        return found[::-1] if order == "reversed" else found
+
+    monkeypatch.setattr(euler_placer, "_find_optimal_single_row_placements", rows)
+    netlist = tmp_path / "kuio_pre_nand2.sp"
+    generate.lclayout_netlist(CELLS / "kuio_pre_nand2.cdl", netlist)
+    schematic = generate.read_cdl(CELLS / "kuio_pre_nand2.cdl", "kuio_pre_nand2")
+    best = generate.placement_candidates(netlist, schematic)[0]
+    print(f"{order}: {best['transistor_nets']}")
+    assert best == json.loads((CELLS / "kuio_pre_nand2.placement.json").read_text())
+    pmos = sorted(best["transistor_nets"][name] for name in ("P0", "P1"))
+    assert pmos == [["VDD", "A", "Y"], ["Y", "B", "VDD"]]
+
+
+def test_make_placements_takes_cells():
+    root = CELLS.parent
+    dry = subprocess.run(["make", "-n", "placements", "CELLS=kuio_pre_nor2"], cwd=root,
+                         capture_output=True, text=True)
+    assert dry.returncode == 0, dry.stderr
+    command = [line for line in dry.stdout.splitlines() if "--place" in line]
+    print(command)
+    assert len(command) == 1 and command[0].endswith("--place kuio_pre_nor2")
+
+    # refuse a name that is not a row cell, and an empty list
+    for cells in ("kuio_pre_nor3", ""):
+        run = subprocess.run(["make", "--no-print-directory", "placements", f"CELLS={cells}"], cwd=root,
+                             capture_output=True, text=True)
+        print(run.stderr.strip())
+        assert run.returncode != 0
+        assert f"error: CELLS='{cells}' must name row cells" in run.stderr
 
 
 def test_rails_off_the_row_edges_fail(monkeypatch):
@@ -303,3 +468,64 @@ def test_offset_follows_the_larger_clearance(monkeypatch, first, second):
         assert tech.um(tech.transistor_offset) == pytest.approx(edges.tie_vss[1] + 0.60)
     else:
         assert tech.um(tech.transistor_offset) == pytest.approx(edges.psd_tie[2] + 0.60)
+
+
+def _diffusion_cell(height, foreign=None):
+    # one gate, and a diffusion on its left with a single contact under a Metal1 pad
+    layout = db.Layout()
+    layout.dbu = kit.gds_dbu()
+    cell = layout.create_cell("probe")
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*kit.layer(name))).insert(db.DBox(x0, y0, x1, y1))
+
+    box("Activ.drawing", 0, 0, 1.0, height)
+    box("GatPoly.drawing", 0.5, -0.2, 0.63, height + 0.2)
+    box("Cont.drawing", 0.1, 0.07, 0.26, 0.23)
+    box("Metal1.drawing", 0.1, 0.02, 0.26, 0.28)
+    if foreign:
+        box("Metal1.drawing", *foreign)
+    return layout, cell
+
+
+def _contacts_left_of_gate(layout, cell):
+    contacts = db.Region(cell.shapes(layout.layer(*kit.layer("Cont.drawing"))))
+    return sorted((round(b.bottom * layout.dbu, 3), round(b.top * layout.dbu, 3))
+                  for b in (p.bbox() for p in contacts.each()) if b.right * layout.dbu < 0.5)
+
+
+@pytest.mark.parametrize("height, count", [(0.64, 2), (0.635, 1), (1.32, 4)])
+def test_contact_column_fills_the_diffusion(height, count):
+    # the column takes floor((H - 2 Cnt_c + Cnt_b) / (Cnt_a + Cnt_b)) contacts
+    layout, cell = _diffusion_cell(height)
+    added = finish.fill_contacts(layout, cell)
+    contacts = _contacts_left_of_gate(layout, cell)
+    print(f"diffusion {height} um tall: {contacts}")
+    assert len(contacts) == count and added == count - 1
+    pitch = kit.rule("Cnt_a") + kit.rule("Cnt_b")
+    for (_, top), (bottom, _) in zip(contacts, contacts[1:]):
+        assert bottom - top == pytest.approx(kit.rule("Cnt_b"))
+    metal = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.drawing")))).merged()
+    assert metal.count() == 1, "the column's metal must join the old contact's pad"
+    assert pitch == pytest.approx(0.34)
+
+
+def test_contact_column_stops_short_of_other_metal():
+    # metal of another net 1.0 um up leaves room for contacts up to 1.0 - M1_b - M1_c1
+    layout, cell = _diffusion_cell(1.32, foreign=(0.0, 1.0, 0.4, 1.2))
+    finish.fill_contacts(layout, cell)
+    contacts = _contacts_left_of_gate(layout, cell)
+    print(f"below other metal: {contacts}")
+    assert len(contacts) == 2
+    assert contacts[-1][1] <= 1.0 - kit.rule("M1_b") - kit.rule("M1_c1") + 1e-9
+    metal = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.drawing")))).merged()
+    assert metal.count() == 2 and metal.space_check(round(kit.rule("M1_b") / layout.dbu)).is_empty()
+
+
+def test_contact_between_gates_keeps_its_gate_space():
+    # a diffusion narrower than a contact and two gate spaces keeps its one contact
+    layout, cell = _diffusion_cell(1.32)
+    cell.shapes(layout.layer(*kit.layer("GatPoly.drawing"))).insert(db.DBox(-0.1, -0.2, 0.0, 1.52))
+    cell.shapes(layout.layer(*kit.layer("GatPoly.drawing"))).insert(db.DBox(0.36, -0.2, 0.49, 1.52))
+    assert finish.fill_contacts(layout, cell) == 0
+    assert len(_contacts_left_of_gate(layout, cell)) == 1

@@ -13,8 +13,8 @@ module kuio_pre_nor2 (A, B, Y);
   not (Y, Y_w0);
 
   specify
-    (A => Y) = (0.09944, 0.05463);
-    (B => Y) = (0.09516, 0.05245);
+    (A => Y) = (0.09771, 0.05426);
+    (B => Y) = (0.09341, 0.05208);
   endspecify
 endmodule
 `endcelldefine

@@ -98,51 +98,51 @@ Figures at tt, 1.2 V and 25 °C
      - sg13g2_nand2_1
    * - Delay, A to Y, rising output
      - ps
-     - 59.80
+     - 58.93
      - 60.44
    * - Delay, A to Y, falling output
      - ps
-     - 66.19
+     - 64.99
      - 80.11
    * - Delay, B to Y, rising output
      - ps
-     - 63.30
+     - 62.45
      - 65.29
    * - Delay, B to Y, falling output
      - ps
-     - 69.70
+     - 68.57
      - 84.37
    * - Transition, A to Y, rising output
      - ps
-     - 49.07
+     - 48.04
      - 55.57
    * - Transition, A to Y, falling output
      - ps
-     - 53.98
+     - 52.91
      - 72.32
    * - Transition, B to Y, rising output
      - ps
-     - 52.73
+     - 51.72
      - 58.86
    * - Transition, B to Y, falling output
      - ps
-     - 53.98
+     - 52.85
      - 70.15
    * - Internal energy, A to Y
      - fJ
-     - 5.471
+     - 4.889
      - 4.207
    * - Internal energy, B to Y
      - fJ
-     - 7.246
+     - 6.664
      - 6.029
    * - Input capacitance, A
      - fF
-     - 3.668
+     - 3.600
      - 2.886
    * - Input capacitance, B
      - fF
-     - 3.468
+     - 3.400
      - 2.978
    * - Leakage, mean of the states
      - pW
@@ -166,51 +166,51 @@ Figures at ss, 1.08 V and 125 °C
      - sg13g2_nand2_1
    * - Delay, A to Y, rising output
      - ps
-     - 83.32
+     - 81.66
      - 85.58
    * - Delay, A to Y, falling output
      - ps
-     - 97.55
+     - 95.11
      - 120.5
    * - Delay, B to Y, rising output
      - ps
-     - 88.53
+     - 86.86
      - 91.90
    * - Delay, B to Y, falling output
      - ps
-     - 104.3
+     - 101.9
      - 128.1
    * - Transition, A to Y, rising output
      - ps
-     - 76.18
+     - 74.06
      - 80.99
    * - Transition, A to Y, falling output
      - ps
-     - 89.34
+     - 86.97
      - 114.6
    * - Transition, B to Y, rising output
      - ps
-     - 81.78
+     - 79.69
      - 85.76
    * - Transition, B to Y, falling output
      - ps
-     - 89.29
+     - 86.91
      - 112.7
    * - Internal energy, A to Y
      - fJ
-     - 4.730
+     - 4.195
      - 3.524
    * - Internal energy, B to Y
      - fJ
-     - 6.127
+     - 5.590
      - 4.946
    * - Input capacitance, A
      - fF
-     - 3.529
+     - 3.461
      - 2.722
    * - Input capacitance, B
      - fF
-     - 3.328
+     - 3.260
      - 2.787
    * - Leakage, mean of the states
      - pW

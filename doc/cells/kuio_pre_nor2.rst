@@ -98,51 +98,51 @@ Figures at tt, 1.2 V and 25 °C
      - sg13g2_nor2_1
    * - Delay, A to Y, rising output
      - ps
-     - 99.44
+     - 97.71
      - 105.3
    * - Delay, A to Y, falling output
      - ps
-     - 54.63
+     - 54.26
      - 59.71
    * - Delay, B to Y, rising output
      - ps
-     - 95.16
+     - 93.41
      - 99.88
    * - Delay, B to Y, falling output
      - ps
-     - 52.45
+     - 52.08
      - 55.32
    * - Transition, A to Y, rising output
      - ps
-     - 96.84
+     - 94.93
      - 101.9
    * - Transition, A to Y, falling output
      - ps
-     - 38.29
+     - 37.96
      - 46.76
    * - Transition, B to Y, rising output
      - ps
-     - 96.88
+     - 94.99
      - 104.0
    * - Transition, B to Y, falling output
      - ps
-     - 35.69
+     - 35.32
      - 43.36
    * - Internal energy, A to Y
      - fJ
-     - 6.712
+     - 6.253
      - 6.318
    * - Internal energy, B to Y
      - fJ
-     - 5.052
+     - 4.599
      - 4.192
    * - Input capacitance, A
      - fF
-     - 3.172
+     - 3.138
      - 3.041
    * - Input capacitance, B
      - fF
-     - 3.369
+     - 3.334
      - 2.919
    * - Leakage, mean of the states
      - pW
@@ -166,51 +166,51 @@ Figures at ss, 1.08 V and 125 °C
      - sg13g2_nor2_1
    * - Delay, A to Y, rising output
      - ps
-     - 149.8
+     - 146.5
      - 156.9
    * - Delay, A to Y, falling output
      - ps
-     - 76.85
+     - 75.93
      - 85.56
    * - Delay, B to Y, rising output
      - ps
-     - 141.7
+     - 138.4
      - 148.3
    * - Delay, B to Y, falling output
      - ps
-     - 73.18
+     - 72.27
      - 79.55
    * - Transition, A to Y, rising output
      - ps
-     - 151.4
+     - 147.9
      - 155.8
    * - Transition, A to Y, falling output
      - ps
-     - 62.64
+     - 61.57
      - 70.99
    * - Transition, B to Y, rising output
      - ps
-     - 151.4
+     - 147.9
      - 157.6
    * - Transition, B to Y, falling output
      - ps
-     - 58.18
+     - 57.07
      - 66.00
    * - Internal energy, A to Y
      - fJ
-     - 5.685
+     - 5.262
      - 5.131
    * - Internal energy, B to Y
      - fJ
-     - 4.333
+     - 3.916
      - 3.483
    * - Input capacitance, A
      - fF
-     - 3.048
+     - 3.014
      - 2.840
    * - Input capacitance, B
      - fF
-     - 3.242
+     - 3.206
      - 2.758
    * - Leakage, mean of the states
      - pW

@@ -75,6 +75,9 @@ def finish(source: Path, target: Path, cell_name: str, ports: list[str],
         if not outside.is_empty():
             raise FinishError(f"{cell_name}: {layout.get_info(li)} reaches past the cell's sides")
 
+    # fill each source and drain with contacts
+    fill_contacts(layout, cell, kit_name)
+
     # close the notches where lclayout's poly wires meet the narrower gates
     poly = index("GatPoly.drawing")
     gates_before = db.Region(cell.shapes(poly)) & db.Region(cell.shapes(activ))
@@ -121,6 +124,91 @@ def finish(source: Path, target: Path, cell_name: str, ports: list[str],
         cell.shapes(metal1_pin).insert(under)
         cell.shapes(metal1_text).insert(text)
 
+    # leave the timestamps out, so that two builds give the same bytes
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(target), options)
     return width
+
+
+def _column(contact: db.Box, y0: int, y1: int) -> db.Box:
+    return db.Box(contact.left, y0, contact.right, y1)
+
+
+def fill_contacts(layout: db.Layout, cell: db.Cell, kit_name: str = kit.DEFAULT_KIT) -> int:
+    """Replace each lone source and drain contact by the longest column the rules allow; return the count added."""
+    def index(name: str) -> int:
+        return layout.layer(*kit.layer(name, kit_name))
+
+    def rule(name: str) -> int:
+        return round(kit.rule(name, kit_name) / layout.dbu)
+
+    activ, poly = index("Activ.drawing"), index("GatPoly.drawing")
+    cont, metal1 = index("Cont.drawing"), index("Metal1.drawing")
+    size, space, enclosure = rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")
+    gate_space, metal_space, endcap, grid = rule("Cnt_f"), rule("M1_b"), rule("M1_c1"), rule("grid")
+    pitch = size + space
+
+    # split diffusion into sources and drains at the gates
+    gates = db.Region(cell.shapes(poly))
+    diffusion = (db.Region(cell.shapes(activ)) - gates).merged()
+    inner = diffusion.sized(-enclosure)
+    metal = db.Region(cell.shapes(metal1)).merged()
+    contacts = db.Region(cell.shapes(cont))
+    added = 0
+
+    for region in diffusion.each():
+        piece = db.Region(region)
+        found = contacts.inside(piece)
+        if found.count() != 1:
+            continue
+        contact = next(found.each()).bbox()
+        if contact.width() != size or contact.height() != size:
+            continue
+
+        # find how far the column may run inside the diffusion
+        room = (inner & piece) - gates.sized(gate_space)
+        column = room & db.Region(_column(contact, piece.bbox().bottom, piece.bbox().top))
+        span = next((p.bbox() for p in column.each() if contact.inside(p.bbox())), None)
+        if span is None or span.left > contact.left or span.right < contact.right:
+            continue
+        low, high = span.bottom, span.top
+
+        # stop short of other contacts and of metal on other nets
+        own = metal.interacting(db.Region(contact))
+        foreign_metal = (metal - own).merged()
+        blocked = (contacts - db.Region(contact)).sized(space)
+        blocked += foreign_metal.sized(metal_space, metal_space + endcap)
+        for box in (blocked & db.Region(_column(contact, low, high))).each():
+            box = box.bbox()
+            if box.top <= contact.bottom:
+                low = max(low, box.top)
+            elif box.bottom >= contact.top:
+                high = min(high, box.bottom)
+            else:
+                low = high = None
+                break
+        if low is None:
+            continue
+
+        # pack the column at the least pitch, centred on the room left; one column never
+        # forms the larger arrays that need the wider spacing Cnt.b1
+        count = (high - low + space) // pitch
+        if count < 2:
+            continue
+        length = count * pitch - space
+        start = low + (high - low - length) // 2 // grid * grid
+        boxes = [_column(contact, start + k * pitch, start + k * pitch + size) for k in range(count)]
+        for shape in list(cell.shapes(cont).each()):
+            if shape.bbox() == contact:
+                cell.shapes(cont).erase(shape)
+        for box in boxes:
+            cell.shapes(cont).insert(box)
+
+        # cover the column with metal that reaches the old contact's metal
+        strip = _column(contact, min(boxes[0].bottom - endcap, contact.bottom),
+                        max(boxes[-1].top + endcap, contact.top))
+        cell.shapes(metal1).insert(strip)
+        added += count - 1
+    return added

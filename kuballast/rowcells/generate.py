@@ -1,19 +1,25 @@
 # Row-cell generation with lclayout
 
+import json
 import os
+import platform
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+from lccommon.net_util import load_transistor_netlist
+from lclayout.data_types import ChannelType
+from lclayout.place import euler_placer
 
 from kuballast import kit
 from kuballast.rowcells import finish, techfile
 from kuballast.views import lef
 
-# placement candidates that lclayout may try, by count
+# placement candidates that are routed in turn, by count
 PLACE_CANDIDATES = 8
 ROUTE_ITERATIONS = 1000
 MODEL_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -91,13 +97,24 @@ def read_cdl(path: Path, cell: str) -> Schematic:
 
 
 def check_sizes(schematic: Schematic, tech: techfile.RowTech) -> None:
+    """Refuse a transistor that lclayout would draw at another size."""
     limits = {"sg13_lv_nmos": tech.max_nmos_width, "sg13_lv_pmos": tech.max_pmos_width}
+    least_width = tech.um(tech.rules["Act_a"])
+    length = tech.um(tech.rules["Gat_a"])
     for device in schematic.devices:
+        where = f"{schematic.cell}: {device.name} ({device.model})"
         limit = tech.um(limits[device.model])
         if device.width_um > limit + 1e-9:
-            raise GenerateError(
-                f"{schematic.cell}: {device.name} is {device.width_um} um wide; "
-                f"one {device.model} finger in the row is at most {limit} um")
+            raise GenerateError(f"{where} is {device.width_um} um wide; "
+                                f"one finger in the row is at most {limit} um")
+
+        # lclayout widens a narrower device without an error, and draws every gate at the least poly width
+        if device.width_um < least_width - 1e-9:
+            raise GenerateError(f"{where} is {device.width_um} um wide, below the kit's least Activ width "
+                                f"(rule Act_a, {least_width} um)")
+        if abs(device.length_um - length) > 1e-9:
+            raise GenerateError(f"{where} is {device.length_um} um long; the row cells draw every gate "
+                                f"at the kit's least GatPoly width (rule Gat_a, {length} um)")
 
 
 def lclayout_netlist(source: Path, target: Path) -> None:
@@ -109,30 +126,132 @@ def lclayout_netlist(source: Path, target: Path) -> None:
     target.write_text(text)
 
 
-def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, placement_in: Path | None) -> Path:
-    """Run lclayout on a netlist that lies in out_dir."""
+def _row_diffusions(row, widths: dict[str, float]):
+    """Net and height of each diffusion of a row, a shared one counted once."""
+    diffusions = []
+    previous = None
+    for transistor in row:
+        if transistor is None:
+            previous = None
+            continue
+        width = widths[transistor.name]
+        if previous is not None and previous.drain_net == transistor.source_net:
+            net, height = diffusions[-1]
+            diffusions[-1] = (net, max(height, width))
+        else:
+            diffusions.append((transistor.source_net, width))
+        diffusions.append((transistor.drain_net, width))
+        previous = transistor
+    return diffusions
+
+
+def output_diffusion(candidate, outputs: set[str], widths: dict[str, float]) -> float:
+    """Summed height of the diffusions on output nets, in um."""
+    return round(sum(height for row in (candidate.lower, candidate.upper)
+                     for net, height in _row_diffusions(row, widths) if net in outputs), 6)
+
+
+def placement_record(cell: str, candidate) -> dict:
+    """A placement in lclayout's placement-file form."""
+    locations, nets = {}, {}
+    for y, row in enumerate((candidate.lower, candidate.upper)):
+        for x, transistor in enumerate(row):
+            if transistor is not None:
+                locations[transistor.name] = [x, y]
+                nets[transistor.name] = [transistor.source_net, transistor.gate_net, transistor.drain_net]
+    return {"cell_name": cell, "description": f"lclayout transistor placement of cell '{cell}'",
+            "placement_file_version": "0.0", "transistor_locations": locations, "transistor_nets": nets}
+
+
+def placement_candidates(netlist: Path, schematic: Schematic) -> list[dict]:
+    """lclayout's placements of least width, best first by output diffusion."""
+    transistors, _ = load_transistor_netlist(str(netlist), schematic.cell)
+    widths = {t.name: round(t.channel_width * 1e6, 6) for t in transistors}
+    outputs = {pin.upper() for pin, direction in schematic.directions.items() if direction == "OUTPUT"}
+
+    # pair every optimal NMOS row with every optimal PMOS row
+    rows = [euler_placer._find_optimal_single_row_placements(euler_placer._transistors2graph(
+        [t for t in transistors if t.channel_type == kind])) for kind in (ChannelType.NMOS, ChannelType.PMOS)]
+    scored = []
+    for lower in rows[0]:
+        for upper in rows[1]:
+            candidate = euler_placer._assemble_cell(list(lower), list(upper))
+            record = placement_record(schematic.cell, candidate)
+
+            # rank by straight gates, then output diffusion, then lclayout's wiring estimate; the
+            # record's text breaks ties, so the order never depends on lclayout's set order
+            key = (-euler_placer._num_gate_matches(candidate), output_diffusion(candidate, outputs, widths),
+                   euler_placer.wiring_length_bbox(candidate), json.dumps(record, sort_keys=True))
+            scored.append((key, record))
+    scored.sort(key=lambda item: item[0])
+    unique = {json.dumps(record, sort_keys=True): record for _, record in scored}
+    return list(unique.values())
+
+
+def check_placement(path: Path, netlist: Path, schematic: Schematic) -> None:
+    """Refuse a committed placement that no longer fits the netlist."""
+    renew = f"run 'make placements CELLS={schematic.cell}' and commit {path}"
+    try:
+        record = json.loads(Path(path).read_text())
+        locations, nets = record["transistor_locations"], record["transistor_nets"]
+        cell = record["cell_name"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise GenerateError(f"{path}: unreadable placement of {schematic.cell} ({error}); {renew}") from None
+    if cell != schematic.cell:
+        raise GenerateError(f"{path}: placement of {cell}, not of {schematic.cell}; {renew}")
+
+    # compare names, gates and diffusion nets with the netlist
+    transistors, _ = load_transistor_netlist(str(netlist), schematic.cell)
+    expected = {t.name: t for t in transistors}
+    if set(locations) != set(expected) or set(nets) != set(expected):
+        raise GenerateError(f"{path}: placement of {schematic.cell} is stale, it places "
+                            f"{sorted(locations)} and the netlist has {sorted(expected)}; {renew}")
+    taken = set()
+    for name, transistor in expected.items():
+        try:
+            source, gate, drain = nets[name]
+            x, y = locations[name]
+        except (TypeError, ValueError):
+            raise GenerateError(f"{path}: placement of {schematic.cell} is garbled at {name}; {renew}") from None
+        if gate != transistor.gate_net or {source, drain} != {transistor.source_net, transistor.drain_net}:
+            raise GenerateError(f"{path}: placement of {schematic.cell} is stale, {name} is placed as "
+                                f"{source} {gate} {drain} and the netlist has {' '.join(transistor.terminals())}; "
+                                f"{renew}")
+        row = 0 if transistor.channel_type == ChannelType.NMOS else 1
+        if y != row or not isinstance(x, int) or x < 0 or (x, y) in taken:
+            raise GenerateError(f"{path}: placement of {schematic.cell} puts {name} at ({x}, {y}); {renew}")
+        taken.add((x, y))
+
+
+def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, placement_in: Path) -> Path:
+    """Route a given placement with lclayout, for a netlist that lies in out_dir."""
     out_dir.mkdir(parents=True, exist_ok=True)
     log = out_dir / f"{cell}.lclayout.log"
     placement = out_dir / f"{cell}.placement.json"
     placement.unlink(missing_ok=True)
     log.unlink(missing_ok=True)
 
-    # start from the committed placement; lclayout reads it and routes that placement alone
-    if placement_in is not None:
-        placement.write_text(Path(placement_in).read_text())
+    # hand lclayout the placement, which it then routes alone
+    placement.write_text(Path(placement_in).read_text())
 
-    # run inside the work folder with relative paths: lclayout's placement changes with the paths it is given
+    # run inside the work folder with relative paths, so that no build path reaches the layout
     tech_copy = out_dir / "tech.py"
     tech_copy.write_text(Path(tech_path).read_text())
+    # turn off address randomisation: under Python 3.11 hash(None) follows the interpreter's load
+    # address, and lclayout's router breaks ties in the order of sets that hold None
+    setarch = shutil.which("setarch")
+    if setarch is None:
+        raise GenerateError("setarch (util-linux) is needed to run lclayout without address randomisation")
     command = [
+        setarch, platform.machine(), "--addr-no-randomize",
         sys.executable, "-c", "from lclayout.standalone import main; main()",
         "--cell", cell, "--netlist", Path(netlist).name, "--tech", tech_copy.name,
         "--output-dir", ".", "--placement-file", placement.name,
-        "--placer", "meta", "--place-max-candidates", str(PLACE_CANDIDATES),
+        "--placer", "meta", "--place-max-candidates", "1",
         "--route-max-iter", str(ROUTE_ITERATIONS), "--log", log.name,
     ]
 
-    # fix the hash seed: lclayout iterates over sets of net names
+    # fix the hash seed too: lclayout iterates over sets of net names
     env = dict(os.environ, PYTHONHASHSEED="0")
     result = subprocess.run(command, env=env, cwd=out_dir, capture_output=True, text=True)
     gds = out_dir / f"{cell}.gds"
@@ -143,6 +262,24 @@ def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, place
     if errors:
         raise GenerateError(f"lclayout reported errors on {cell}:\n" + "\n".join(errors))
     return gds
+
+
+def place_cell(schematic: Schematic, netlist: Path, tech_path: Path, work: Path, committed: Path) -> Path:
+    """Route the best candidates in turn and keep the first that lclayout completes."""
+    failures = []
+    for number, record in enumerate(placement_candidates(netlist, schematic)[:PLACE_CANDIDATES], 1):
+        trial = work / "candidate.placement.json"
+        trial.parent.mkdir(parents=True, exist_ok=True)
+        trial.write_text(json.dumps(record, sort_keys=True))
+        print(f"{schematic.cell}: routing placement candidate {number}", flush=True)
+        try:
+            raw = run_lclayout(schematic.cell, netlist, tech_path, work, trial)
+        except GenerateError as error:
+            failures.append(f"candidate {number}: {str(error).splitlines()[0]}")
+            continue
+        committed.write_text(json.dumps(record, sort_keys=True))
+        return raw
+    raise GenerateError(f"no placement of {schematic.cell} could be routed:\n" + "\n".join(failures))
 
 
 def generate(cell: str, build: Path = Path("build"), cells_dir: Path = Path("cells"),
@@ -159,21 +296,22 @@ def generate(cell: str, build: Path = Path("build"), cells_dir: Path = Path("cel
     work = build / "rowcells" / cell
     netlist = work / f"{cell}.sp"
     lclayout_netlist(cdl, netlist)
-    # keep lclayout's placement beside the CDL, because its placer orders equal candidates
-    # by object hash, which changes with the process environment
+    # keep the chosen placement beside the CDL, so that every build routes the same one
     committed = Path(cells_dir) / f"{cell}.placement.json"
-    if not place and not committed.is_file():
-        raise GenerateError(f"{committed}: no placement; run 'make placements' to let lclayout place {cell}")
-    raw = run_lclayout(cell, netlist, tech_path, work, None if place else committed)
     if place:
-        committed.write_text((work / f"{cell}.placement.json").read_text())
+        raw = place_cell(schematic, netlist, tech_path, work, committed)
+    else:
+        if not committed.is_file():
+            raise GenerateError(f"{committed}: no placement; run 'make placements CELLS={cell}' "
+                                f"to place {cell}, and commit the file")
+        check_placement(committed, netlist, schematic)
+        raw = run_lclayout(cell, netlist, tech_path, work, committed)
 
     target = build / "gds" / f"{cell}.gds"
     finish.finish(raw, target, cell, schematic.ports, kit_name)
 
     geometry = kit.row_geometry(kit_name)
-    text = lef.write_row_lef(target, cell, geometry.site, geometry.site_width, geometry.row_height,
-                             schematic.directions)
+    text = lef.write_row_lef(target, cell, geometry.site, schematic.directions)
     lef_path = build / "lef" / f"{cell}.lef"
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     lef_path.write_text(text)

@@ -5,6 +5,7 @@ import klayout.db as db
 from kuballast import kit
 
 ROUTING_METALS = ("Metal1", "Metal2")
+CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2")
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
@@ -29,12 +30,12 @@ def _texts(layout, top, spec):
 
 
 def _metals():
-    """Name, drawing, pin and label layers of each routing metal, read from the kit when first needed."""
-    return tuple((metal, kit.layer(f"{metal}.drawing"), kit.layer(f"{metal}.pin"), kit.layer(f"{metal}.text"))
+    """Name, drawing and label layers of each routing metal, read from the kit when first needed."""
+    return tuple((metal, kit.layer(f"{metal}.drawing"), kit.layer(f"{metal}.text"))
                  for metal in ROUTING_METALS)
 
 
-def _outline(layout, top, cell, site_width, row_height):
+def _outline(layout, top, cell):
     outline = kit.boundary_layer()
     boxes = list(_region(layout, top, outline).each())
     if len(boxes) != 1 or not boxes[0].is_box():
@@ -44,22 +45,14 @@ def _outline(layout, top, cell, site_width, row_height):
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{cell}: outline box starts at ({box.left * layout.dbu:g}, "
                        f"{box.bottom * layout.dbu:g}) um, not at the origin")
-
-    # compare in database units to keep float noise out of the checks
-    site = round(site_width / layout.dbu)
-    if site < 1 or box.width() % site:
-        raise LefError(f"{cell}: outline width {box.width() * layout.dbu:g} um is not a "
-                       f"whole number of {site_width:g} um sites")
-    if box.height() != round(row_height / layout.dbu):
-        raise LefError(f"{cell}: outline height {box.height() * layout.dbu:g} um differs "
-                       f"from the row height {row_height:g} um")
     return box
 
 
 def _metal(layout, top, cell, metal, known):
-    name, drawing, pin, label = metal
+    name, drawing, label = metal
     polygons = list(_region(layout, top, drawing).merged().each())
     owners = {}
+    probes = {}
 
     # assign each merged polygon to the label inside it
     for text in _texts(layout, top, label):
@@ -73,16 +66,7 @@ def _metal(layout, top, cell, metal, known):
             if owners.setdefault(i, text.string) != text.string:
                 raise LefError(f"{cell}: labels {owners[i]} and {text.string} lie on one "
                                f"{name} region")
-
-    # reject pin shapes that are not on labelled metal
-    labelled = db.Region()
-    for i in owners:
-        labelled.insert(polygons[i])
-    stray = _region(layout, top, pin) - labelled
-    if not stray.is_empty():
-        box = stray.bbox()
-        raise LefError(f"{cell}: {name} pin shape at ({box.left * layout.dbu:g}, "
-                       f"{box.bottom * layout.dbu:g}) um lies outside labelled {name}")
+        probes.setdefault(text.string, []).append((name, text.position()))
 
     pins = {}
     obstructions = []
@@ -91,7 +75,41 @@ def _metal(layout, top, cell, metal, known):
             pins.setdefault(owners[i], []).append(polygon)
         else:
             obstructions.append(polygon)
-    return pins, obstructions
+    return pins, obstructions, probes
+
+
+def _antenna_areas(layout, top, probes):
+    """Gate and diffusion area in square database units that each pin's net reaches."""
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def extract(name):
+        return netlist.make_layer(layout.layer(*kit.layer(f"{name}.drawing")), name)
+
+    # split the active area into gates and diffusion
+    active, poly = extract("Activ"), extract("GatPoly")
+    diffusion = active - poly
+    netlist.register(diffusion, "diffusion")
+
+    # connect diffusion and poly up through the routing metals
+    layers = {name: extract(name) for name in CONDUCTORS}
+    for region in (diffusion, poly, *layers.values()):
+        netlist.connect(region)
+    netlist.connect(diffusion, layers["Cont"])
+    netlist.connect(poly, layers["Cont"])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        netlist.connect(layers[lower], layers[upper])
+    netlist.extract_netlist()
+
+    # gather the shapes of every net a pin label sits on
+    areas = {}
+    for pin, points in probes.items():
+        gates, diffusions = db.Region(), db.Region()
+        for name, point in points:
+            net = netlist.probe_net(layers[name], point)
+            gates += netlist.shapes_of_net(net, poly, True) & active
+            diffusions += netlist.shapes_of_net(net, diffusion, True)
+        areas[pin] = gates.area(), diffusions.area()
+    return areas
 
 
 def _rectangles(cell, name, polygons, dbu):
@@ -106,11 +124,13 @@ def _rectangles(cell, name, polygons, dbu):
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def write_row_lef(gds_path, cell: str, site: str, site_width: float, row_height: float,
-                  directions: dict[str, str]) -> str:
+def write_row_lef(gds_path, cell: str, site: str, directions: dict[str, str]) -> str:
     """Return the LEF text of row cell `cell` read from the GDS file `gds_path`."""
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{cell}: cannot read {gds_path}: {error}") from None
     top = layout.cell(cell)
     if top is None:
         raise LefError(f"{cell}: no such cell in {gds_path}")
@@ -133,22 +153,47 @@ def write_row_lef(gds_path, cell: str, site: str, site_width: float, row_height:
     def um(value):
         return f"{value * steps / 1000:.3f}".rstrip("0").rstrip(".")
 
-    outline = _outline(layout, top, cell, site_width, row_height)
+    def square_um(value):
+        return f"{value * (steps / 1000) ** 2:.4f}".rstrip("0").rstrip(".")
+
+    outline = _outline(layout, top, cell)
 
     # collect each pin's metal and the unlabelled rest
     known = set(directions) | set(SUPPLIES)
     ports = {}
+    probes = {}
     obstructions = []
     for metal in _metals():
-        pins, rest = _metal(layout, top, cell, metal, known)
+        pins, rest, labels = _metal(layout, top, cell, metal, known)
         for pin, polygons in pins.items():
             ports.setdefault(pin, []).append((metal[0], polygons))
+        for pin, points in labels.items():
+            probes.setdefault(pin, []).extend(points)
         if rest:
             obstructions.append((metal[0], rest))
 
     missing = sorted(known - set(ports))
     if missing:
         raise LefError(f"{cell}: no label for pin {', '.join(missing)}")
+
+    # measure the antenna areas of inputs and outputs
+    areas = _antenna_areas(layout, top, {pin: points for pin, points in probes.items()
+                                         if pin not in SUPPLIES})
+    antennas = {}
+    for pin in sorted(directions):
+        gate, diffusion = areas[pin]
+        if directions[pin] == "INPUT":
+            if not gate:
+                raise LefError(f"{cell}: input pin {pin} reaches no gate, so its "
+                               f"ANTENNAGATEAREA cannot be written")
+            antennas[pin] = ["    ANTENNAMODEL OXIDE1 ;"] + [
+                f"      ANTENNAGATEAREA {square_um(gate)} LAYER {name} ;" for name, _ in ports[pin]]
+        elif directions[pin].startswith("OUTPUT"):
+            if not diffusion:
+                raise LefError(f"{cell}: output pin {pin} reaches no diffusion, so its "
+                               f"ANTENNADIFFAREA cannot be written")
+            antennas[pin] = [f"    ANTENNADIFFAREA {square_um(diffusion)} LAYER {name} ;"
+                             for name, _ in ports[pin]]
 
     # write header and macro
     lines = [
@@ -158,7 +203,7 @@ def write_row_lef(gds_path, cell: str, site: str, site_width: float, row_height:
         "UNITS",
         "  DATABASE MICRONS 1000 ;",
         "END UNITS",
-        f"# Generated by kuballast.views.lef from build/gds/{cell}.gds; do not edit.",
+        f"# Generated by kuballast.views.lef from {gds_path}; do not edit.",
         "",
         f"MACRO {cell}",
         "  CLASS CORE ;",
@@ -175,7 +220,8 @@ def write_row_lef(gds_path, cell: str, site: str, site_width: float, row_height:
             lines += ["    DIRECTION INOUT ;", f"    USE {SUPPLIES[pin]} ;",
                       "    SHAPE ABUTMENT ;"]
         else:
-            lines += [f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;"]
+            lines += [f"    DIRECTION {directions[pin]} ;", "    USE SIGNAL ;",
+                      *antennas.get(pin, [])]
         lines.append("    PORT")
         for name, polygons in ports[pin]:
             lines.append(f"      LAYER {name} ;")

@@ -16,6 +16,7 @@ You need the following on the machine:
 - the ihp-sg13g2 kit at `$PDK_ROOT`
 - `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys`, `openroad`, `iverilog` and `vvp` on `PATH`
 - OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`)
+- `setarch` (util-linux), allowed to turn off address randomisation, because lclayout's routing repeats only without it (Design review, section Repeatable layout from lclayout)
 - the Python package registry, the first time that `make` creates the virtual environment
 
 `signoff` is a tool that the project needs and does not ship. It judges the built cells against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names each open item with its reason.
@@ -32,14 +33,16 @@ make
 
 This creates the virtual environment `.venv` with the pinned packages of `pyproject.toml` and then runs these steps:
 
-1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`.
-2. `signoff extract signoff/kuio.toml` writes the extracted netlists into `build/extracted/`.
+1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Two builds give byte-identical GDS files.
+2. `signoff extract signoff/kuio.toml` writes the extracted netlists, with wire and contact resistance, into `build/extracted/`.
 3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes `build/lib/kuio_tt.lib` and `build/lib/kuio_ss.lib`.
 4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
 
 The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
 
-lclayout routes each row cell from the placement committed beside its CDL (`cells/CELL.placement.json`), because its placer can choose differently from one run to the next. After you change a CDL, run `make placements` to let lclayout place the cell anew, and commit the placement with the CDL.
+lclayout routes each row cell from the placement committed beside its CDL (`cells/CELL.placement.json`). After you change a CDL, run `make placements CELLS=CELL` (or `make placements` for every row cell) and commit the placement with the CDL. The command ranks lclayout's narrowest placements by the gates that line up, then by the diffusion area on output nets, and keeps the first of them that lclayout can route. `make` refuses a placement that no longer fits its CDL and names that command. It also refuses, before lclayout runs, a transistor that lclayout would draw at another size: one narrower than the kit's least Activ width, wider than one finger in the row, or with a gate length other than the kit's least GatPoly width.
+
+Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area that its net reaches (`ANTENNAGATEAREA`), and each output pin the diffusion area of its net (`ANTENNADIFFAREA`), measured on the GDS, so that OpenROAD's antenna check and repair can use them.
 
 `make bank_core` places and routes kuio_bank_core in `build/bank_core/` with the row cells as they are drawn now, and `make tb` and `make tb_routed` run its testbench on the RTL and on the routed netlist (Core block kuio_bank_core, sections Building and Testbench).
 
@@ -49,7 +52,7 @@ Run the tests with:
 make check
 ```
 
-This rebuilds both cells and their views from source as `make` does, places and routes kuio_bank_core, runs the unit tests with pytest, runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds both cells and their views from source as `make` does, places and routes kuio_bank_core, runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
