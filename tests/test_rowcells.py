@@ -470,7 +470,7 @@ def test_offset_follows_the_larger_clearance(monkeypatch, first, second):
         assert tech.um(tech.transistor_offset) == pytest.approx(edges.psd_tie[2] + 0.60)
 
 
-def _diffusion_cell(height, foreign=None):
+def _diffusion_cell(height, foreign=None, contact_bottom=0.07):
     # one gate, and a diffusion on its left with a single contact under a Metal1 pad
     layout = db.Layout()
     layout.dbu = kit.gds_dbu()
@@ -481,8 +481,8 @@ def _diffusion_cell(height, foreign=None):
 
     box("Activ.drawing", 0, 0, 1.0, height)
     box("GatPoly.drawing", 0.5, -0.2, 0.63, height + 0.2)
-    box("Cont.drawing", 0.1, 0.07, 0.26, 0.23)
-    box("Metal1.drawing", 0.1, 0.02, 0.26, 0.28)
+    box("Cont.drawing", 0.1, contact_bottom, 0.26, contact_bottom + 0.16)
+    box("Metal1.drawing", 0.1, contact_bottom - 0.05, 0.26, contact_bottom + 0.21)
     if foreign:
         box("Metal1.drawing", *foreign)
     return layout, cell
@@ -518,6 +518,18 @@ def test_contact_column_stops_short_of_other_metal():
     print(f"below other metal: {contacts}")
     assert len(contacts) == 2
     assert contacts[-1][1] <= 1.0 - kit.rule("M1_b") - kit.rule("M1_c1") + 1e-9
+    metal = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.drawing")))).merged()
+    assert metal.count() == 2 and metal.space_check(round(kit.rule("M1_b") / layout.dbu)).is_empty()
+
+
+def test_contact_column_stops_short_of_other_metal_below():
+    # the same with the contact at the top and the other net's metal 0.3 um up from the bottom
+    layout, cell = _diffusion_cell(1.32, foreign=(0.0, 0.1, 0.4, 0.3), contact_bottom=1.09)
+    finish.fill_contacts(layout, cell)
+    contacts = _contacts_left_of_gate(layout, cell)
+    print(f"above other metal: {contacts}")
+    assert len(contacts) == 2
+    assert contacts[0][0] >= 0.3 + kit.rule("M1_b") + kit.rule("M1_c1") - 1e-9
     metal = db.Region(cell.shapes(layout.layer(*kit.layer("Metal1.drawing")))).merged()
     assert metal.count() == 2 and metal.space_check(round(kit.rule("M1_b") / layout.dbu)).is_empty()
 

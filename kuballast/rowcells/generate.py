@@ -284,7 +284,7 @@ def place_cell(schematic: Schematic, netlist: Path, tech_path: Path, work: Path,
 
 def generate(cell: str, build: Path = Path("build"), cells_dir: Path = Path("cells"),
              kit_name: str = kit.DEFAULT_KIT, place: bool = False) -> Path:
-    """Generate a row cell; with place, let lclayout place it anew and commit the placement."""
+    """Generate a row cell; with place, choose a new placement and keep it beside the CDL."""
     build = Path(build)
     cdl = Path(cells_dir) / f"{cell}.cdl"
     schematic = read_cdl(cdl, cell)
