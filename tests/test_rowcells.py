@@ -268,6 +268,10 @@ def _same_spot(record):
     record["transistor_locations"]["N1"] = record["transistor_locations"]["N0"]
 
 
+def _before_first_column(record):
+    record["transistor_locations"]["N0"] = [-1, 0]
+
+
 def _another_cell(record):
     record.update(json.loads((CELLS / "kuio_pre_nand2.placement.json").read_text()))
 
@@ -279,7 +283,9 @@ def _another_cell(record):
     (None, _another_cell, "placement of kuio_pre_nand2, not of kuio_pre_nor2"),
     (None, _swap_rows, "puts N0 at \\(0, 1\\)"),
     (None, _same_spot, "puts N1 at \\(0, 0\\)"),
-], ids=["renamed_net", "extra_device", "garbled", "another_cell", "nmos_in_pmos_row", "same_spot"])
+    (None, _before_first_column, "puts N0 at \\(-1, 0\\)"),
+], ids=["renamed_net", "extra_device", "garbled", "another_cell", "nmos_in_pmos_row", "same_spot",
+        "before_first_column"])
 def test_stale_placement_fails_with_the_command(tmp_path, cdl, placement, message):
     cdl_text = (CASES / cdl if cdl else CELLS / "kuio_pre_nor2.cdl").read_text()
     if placement is None:
@@ -306,6 +312,9 @@ def test_row_diffusions_share_equal_neighbours():
     row = [_transistor("p", "P0", "VDD", "A", "Y"), _transistor("p", "P1", "Y", "B", "VDD")]
     widths = {"P0": 1.2, "P1": 1.0}
     assert generate._row_diffusions(row, widths) == [("VDD", 1.2), ("Y", 1.2), ("VDD", 1.0)]
+
+    # the shared diffusion takes the wider device in either order
+    assert generate._row_diffusions(row, {"P0": 1.0, "P1": 1.2}) == [("VDD", 1.0), ("Y", 1.2), ("VDD", 1.2)]
     apart = [row[0], None, row[1]]
     assert generate._row_diffusions(apart, widths) == [("VDD", 1.2), ("Y", 1.2), ("Y", 1.0), ("VDD", 1.0)]
 
