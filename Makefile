@@ -1,6 +1,6 @@
 # kuballast build
 
-PYTHON ?= python3.11
+PYTHON ?= python3.13
 VENV := .venv
 PY := $(VENV)/bin/python
 ROW_CELLS := kuio_pre_nand2 kuio_pre_nor2

@@ -128,14 +128,55 @@ models. The script fails on any compiler message about a file other than
 the kit's, on a failed check, and when the testbench runs past its clock
 limit (2,000 clocks, or ``KUIO_TB_CLOCK_LIMIT``).
 
-The testbench checks the reset state, every pair of enable and data words
-(so each bit sees all four OE and A states), that the registers hold while
-the strobes are low, the synchroniser's latency of two edges, and a reset
-between clock edges. It reports each phase as it passes and ends with
-``tb: PASS 530 checks``.
+The testbench runs the phases in the table in this order. It prints
+``tb: <phase> checked`` as each phase passes, with the count of checks so
+far.
 
-The unit tests apply five deliberate bugs to a copy of the RTL, and the
-testbench must fail on each one. They are in ``tests/cases/bank_core/``.
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Phase
+     - What it checks
+   * - reset state
+     - The gate drives and ``din`` while reset is held and every input moves.
+   * - decode of all OE and A combinations
+     - Every pair of enable and data words, so that each bit sees all four OE
+       and A states.
+   * - register hold
+     - Both registers hold while the strobes are low.
+   * - synchroniser latency of two cycles
+     - A change of ``rx`` reaches ``din`` after exactly two rising edges.
+   * - asynchronous reset
+     - A reset between clock edges turns both driver devices off and
+       clears ``din`` at once.
+   * - din after reset with rx low
+     - ``din`` stays 0 for two clocks after reset while ``rx`` is held low.
+   * - enable after reset without a data write
+     - A bit enabled after reset, before any write of the output register,
+       drives the pad low (``pgate`` and ``ngate`` both 1).
+   * - register loads at the rising edge
+     - ``wdata`` and the strobes change midway between the falling and the
+       rising edge, and the registers take them at the rising edge.
+   * - synchroniser loads at the rising edge
+     - ``rx`` changes midway between the falling and the rising edge, and
+       ``din`` follows two rising edges later.
+
+The last two phases change their inputs midway between a falling and a
+rising edge, 2.5 ns from each. A register that loads on the falling edge
+then misses the change or takes it half a clock late. On the routed netlist
+every change stays well clear of the rising edge. The last four phases catch
+a register that resets to the wrong value or loads on the falling edge. The
+first five phases alone let all four of these bugs pass.
+
+The runs of ``tb/run_bank_core.sh`` on the RTL and on the routed netlist
+(``make tb`` and ``make tb_routed`` in ``make check``) each end with
+``tb: PASS 542 checks``, and the bench needs 580 clocks.
+
+The unit tests apply nine deliberate bugs to a copy of the RTL, and the
+testbench fails on each one. They are in ``tests/cases/bank_core/``. The unit
+tests also run the testbench at a clock limit of 580, where it must pass, and
+at 579, where it must stop.
 
 Figures
 -------
@@ -145,6 +186,9 @@ build/bank_core``, 65 s), with the row cells that share their output and
 fill their sources and drains with contacts, gave these figures. An earlier
 run with the first layout of the row cells gave the same figures except one
 more fill cell.
+The run in ``make check`` after the row cells were rebuilt under Python
+3.13, which moved one VDD strap of kuio_pre_nand2, gave the same figures in
+56 s.
 
 .. list-table::
    :header-rows: 1

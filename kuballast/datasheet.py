@@ -332,9 +332,9 @@ def page(entry: Entry, corners: list[spec.Corner], ours: Side, kits: Side, sourc
                        "energy that the cell takes for one rising and one falling output, without the energy "
                        "that charges the load.")
     lines += paragraph("Leakage is given in two ways. The mean of the states is the mean leakage over the "
-                       "input states, and the kit's Liberty files give it as cell_leakage_power. The greatest "
-                       "state is the leakage of the worst input state, and kuballast's Liberty files give it "
-                       "as cell_leakage_power.")
+                       "input states, and both the kit's and kuballast's Liberty files give it as "
+                       "cell_leakage_power. The greatest state is the leakage of the worst input state, which "
+                       "you can read from the leakage_power group of that state.")
     for corner in corners:
         lines += heading(f"Figures at {corner.name}, {setting(corner.vdd)} V and {setting(corner.temp)} °C", "~")
         rows = [[label, unit, number(value), number(kit_value)]

@@ -44,7 +44,7 @@ module kuio_bank_core_tb;
       checks = checks + 1;
       if (seen !== wanted) begin
         errors = errors + 1;
-        $display("tb: FAIL %0s: got %b, expected %b at %0t ns", what, seen, wanted, $time);
+        $display("tb: FAIL %0s: got %b, expected %b at %0t", what, seen, wanted, $realtime);
       end
     end
   endtask
@@ -71,8 +71,25 @@ module kuio_bank_core_tb;
     end
   endtask
 
+  // write one register midway between the edges, so that only a rising edge can load it
+  task write_between_edges(input is_enable, input [3:0] value);
+    begin
+      @(negedge clk);
+      #2.5;
+      wdata = value;
+      out_we = !is_enable;
+      oe_we = is_enable;
+      @(posedge clk);
+      #2.5;
+      out_we = 1'b0;
+      oe_we = 1'b0;
+      wdata = ~value;
+    end
+  endtask
+
   initial begin
     $display("tb: kuio_bank_core testbench started");
+    $timeformat(-9, 1, " ns", 0);
 
     // hold reset over several clocks with every input moving
     rx = 4'b1111;
@@ -136,6 +153,47 @@ module kuio_bank_core_tb;
     #1 expect_gates(4'b0000, 4'b0000);
     expect4("din after asynchronous reset", din, 4'b0000);
     $display("tb: asynchronous reset checked (%0d checks)", checks);
+
+    // release reset with rx held low
+    @(negedge clk);
+    rx = 4'b0000;
+    @(negedge clk);
+    rst_n = 1'b1;
+
+    // check din for two clocks
+    @(negedge clk);
+    expect4("din one clock after reset", din, 4'b0000);
+    @(negedge clk);
+    expect4("din two clocks after reset", din, 4'b0000);
+    $display("tb: din after reset with rx low checked (%0d checks)", checks);
+
+    // enable every bit without a data write
+    write_register(1'b1, 4'b1111);
+    expect4("pgate driving low after reset", pgate, 4'b1111);
+    expect4("ngate driving low after reset", ngate, 4'b1111);
+    $display("tb: enable after reset without a data write checked (%0d checks)", checks);
+
+    // write both registers between the edges
+    write_between_edges(1'b0, 4'b0110);
+    expect_gates(4'b0110, 4'b1111);
+    write_between_edges(1'b1, 4'b0101);
+    expect_gates(4'b0110, 4'b0101);
+    $display("tb: register loads at the rising edge checked (%0d checks)", checks);
+
+    // move rx between the edges
+    @(negedge clk);
+    #2.5 rx = 4'b1100;
+    @(posedge clk);
+    #2.5 expect4("din one edge after rx 1100", din, 4'b0000);
+    @(posedge clk);
+    #2.5 expect4("din two edges after rx 1100", din, 4'b1100);
+    @(negedge clk);
+    #2.5 rx = 4'b0011;
+    @(posedge clk);
+    #2.5 expect4("din one edge after rx 0011", din, 4'b1100);
+    @(posedge clk);
+    #2.5 expect4("din two edges after rx 0011", din, 4'b0011);
+    $display("tb: synchroniser loads at the rising edge checked (%0d checks)", checks);
 
     if (errors == 0) begin
       $display("tb: PASS %0d checks", checks);

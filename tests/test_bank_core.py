@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "bank_core"
 PATCHES = sorted(CASES.glob("*.patch"))
 
 # clocks that the bench needs from its first edge to its pass line
-CLOCKS_NEEDED = 567
+CLOCKS_NEEDED = 580
 
 
 def run_bench(run_dir, *sources, clock_limit=None):
@@ -37,15 +37,18 @@ def patched_rtl(tmp_path, patch):
 def test_rtl_passes(tmp_path):
     result = run_bench(tmp_path / "run", RTL)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "tb: PASS 530 checks" in result.stdout
+    assert "tb: PASS 542 checks" in result.stdout
     for phase in ("reset state", "decode of all OE and A combinations", "register hold",
-                  "synchroniser latency of two cycles", "asynchronous reset"):
+                  "synchroniser latency of two cycles", "asynchronous reset", "din after reset with rx low",
+                  "enable after reset without a data write", "register loads at the rising edge",
+                  "synchroniser loads at the rising edge"):
         assert f"tb: {phase} checked" in result.stdout
 
 
 def test_patches_are_listed():
     assert [patch.stem for patch in PATCHES] == [
-        "enable_on_out_strobe", "enable_reset_high", "ngate_from_enable", "one_flop_sync", "three_flop_sync"]
+        "enable_on_out_strobe", "enable_reset_high", "ngate_from_enable", "one_flop_sync", "out_reset_high",
+        "registers_on_falling_edge", "sync_on_falling_edge", "sync_reset_01", "three_flop_sync"]
     for patch in PATCHES:
         assert patch.read_text().startswith("Deliberate test bug: ")
 

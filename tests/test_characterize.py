@@ -142,7 +142,7 @@ def test_failed_run_is_reported(tmp_path):
         ngspice.run_all([broken], 1, quiet)
 
 
-# picks of worst, least and greatest
+# picks of worst and mean
 
 def edge_tables(side, delays):
     return measure.EdgeTables(side, [list(delays)], [[d * 2 for d in delays]], [[d * 3 for d in delays]],
@@ -162,24 +162,37 @@ def test_slowest_picks_greater_delay_at_each_point(order):
     assert picked.input_pf == [[20.0, 28.0]]
 
 
-@pytest.mark.parametrize("values, expected", [([1.0, 3.0, 2.0], 3.0), ([3.0, 1.0, 2.0], 3.0),
-                                              ([2.0, 1.0, 3.0], 3.0), ([-1.0, -2.0], -1.0)])
-def test_greatest_in_any_order(values, expected):
-    assert measure.greatest(values) == expected
+@pytest.mark.parametrize("values, expected", [([1.0, 3.0, 2.0], 2.0), ([3.0, 1.0, 2.0], 2.0),
+                                              ([40.0, 90.0], 65.0), ([90.0, 40.0], 65.0), ([-1.0, -2.0], -1.5)])
+def test_mean_in_any_order(values, expected):
+    assert measure.mean(values) == pytest.approx(expected)
 
 
 def test_empty_picks_fail():
-    with pytest.raises(measure.MeasureError):
-        measure.greatest([])
+    with pytest.raises(measure.MeasureError, match="no values to take the mean of"):
+        measure.mean([])
     with pytest.raises(measure.MeasureError):
         measure.slowest([])
 
 
-def test_cell_leakage_is_greatest_state():
+@pytest.mark.parametrize("states, expected", [
+    ([({"A": 0}, 40.0), ({"A": 1}, 90.0)], 65.0),
+    ([({"A": 1}, 90.0), ({"A": 0}, 40.0)], 65.0),
+    ([({"A": 0, "B": 0}, 10.0), ({"A": 0, "B": 1}, 20.0), ({"A": 1, "B": 0}, 30.0), ({"A": 1, "B": 1}, 100.0)],
+     40.0),
+    ([({"A": 0}, 55.0)], 55.0),
+])
+def test_cell_leakage_is_mean_of_states(states, expected):
     tables = measure.CellTables(rc_cell(), "tt", 1.2, 25, (0.01,), (0.01,))
-    for states in ([({"A": 0}, 40.0), ({"A": 1}, 90.0)], [({"A": 1}, 90.0), ({"A": 0}, 40.0)]):
-        tables.leakage_pw = states
-        assert tables.cell_leakage_pw == 90.0
+    tables.leakage_pw = states
+    print(f"states {[value for _, value in states]}: cell leakage {tables.cell_leakage_pw} pW")
+    assert tables.cell_leakage_pw == pytest.approx(expected)
+
+
+def test_cell_leakage_without_states_fails():
+    tables = measure.CellTables(rc_cell(), "tt", 1.2, 25, (0.01,), (0.01,))
+    with pytest.raises(measure.MeasureError, match="no values to take the mean of"):
+        tables.cell_leakage_pw
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -29,6 +29,29 @@ def nand_tables():
     return tables
 
 
+@pytest.mark.parametrize("kit_cell", ["sg13g2_nand2_1", "sg13g2_nor2_1"])
+def test_kit_cell_leakage_is_mean_of_states(kit_cell):
+    # read the kit's convention from its typical library
+    library = libtables.load(kit.stdcell_liberty("tt", 1.2, 25))
+    cell = libtables.cell(library, kit_cell)
+    states = list(cell.leakage_states.values())
+    print(f"{kit_cell}: cell_leakage_power {cell.leakage}, states {states}")
+    assert len(states) == 4
+    assert cell.leakage == pytest.approx(sum(states) / len(states), rel=1e-3)
+    assert cell.leakage < max(states)
+
+
+@pytest.mark.parametrize("library_path", sorted((ROOT / "lib").glob("kuio_*.lib")), ids=lambda path: path.name)
+def test_committed_cell_leakage_is_mean_of_states(library_path):
+    library = libtables.load(library_path)
+    for name in ("kuio_pre_nand2", "kuio_pre_nor2"):
+        cell = libtables.cell(library, name)
+        states = list(cell.leakage_states.values())
+        print(f"{library_path.name} {name}: cell_leakage_power {cell.leakage}, states {states}")
+        assert len(states) == 4
+        assert cell.leakage == pytest.approx(sum(states) / len(states), rel=1e-3)
+
+
 def test_written_library_reads_back(tmp_path):
     text = liberty.write(CORNER, [nand_tables()], "case netlists")
     path = tmp_path / "kuio_ss.lib"
@@ -40,7 +63,7 @@ def test_written_library_reads_back(tmp_path):
     assert library.name == "kuio_ss"
     assert (library.voltage, library.temperature) == (1.08, 125)
     assert cell.area == 7.2576
-    assert cell.leakage == 40.0
+    assert cell.leakage == 25.0
     assert cell.leakage_states == {"!A&!B": 10.0, "!A&B": 20.0, "A&!B": 30.0, "A&B": 40.0}
     assert cell.functions == {"Y": "!(A&B)"}
     assert cell.capacitance == {"A": pytest.approx(0.0035), "B": pytest.approx(0.0035)}

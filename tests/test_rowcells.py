@@ -197,16 +197,49 @@ def test_finish_fails_on_missing_cell(tmp_path):
         finish.finish(tmp_path / "raw.gds", tmp_path / "out.gds", "other", ["A", "Y", "VDD", "VSS"])
 
 
+# personality flag that turns address randomisation off for a process
+ADDR_NO_RANDOMIZE = 0x0040000
+
+
+def address_randomisation_on():
+    # read the kernel's setting and this process's personality, which children inherit
+    level = int(Path("/proc/sys/kernel/randomize_va_space").read_text())
+    personality = int(Path("/proc/self/personality").read_text(), 16)
+    return level > 0 and not personality & ADDR_NO_RANDOMIZE
+
+
 def test_generation_repeats(tmp_path):
-    # the same netlist gives the same bytes twice, in folders of different names
-    built = []
-    for run in ("first", "second-run"):
-        print(f"generating kuio_pre_nor2, {run} run", flush=True)
-        built.append(generate.generate("kuio_pre_nor2", build=tmp_path / run, cells_dir=CELLS))
-    assert built[0].read_bytes() == built[1].read_bytes()
-    lefs = [(tmp_path / run / "lef/kuio_pre_nor2.lef").read_text() for run in ("first", "second-run")]
-    assert f"from {built[0]};" in lefs[0]
-    assert lefs[0].replace(str(built[0]), "") == lefs[1].replace(str(built[1]), "")
+    # build both row cells in two folders whose paths differ by 24 characters
+    assert address_randomisation_on(), "address randomisation is off, so this test would not show what it claims"
+    folders = [tmp_path / "a", tmp_path / ("b" * 25)]
+    assert len(str(folders[1])) - len(str(folders[0])) >= 20
+    for cell in ("kuio_pre_nand2", "kuio_pre_nor2"):
+        built = []
+        for folder in folders:
+            print(f"generating {cell} in {folder}", flush=True)
+            built.append(generate.generate(cell, build=folder, cells_dir=CELLS))
+
+        # compare the GDS bytes and the LEF text less its source path
+        assert built[0].read_bytes() == built[1].read_bytes(), f"{cell} routes differently in two folders"
+        lefs = [(folder / "lef" / f"{cell}.lef").read_text() for folder in folders]
+        assert f"from {built[0]};" in lefs[0]
+        assert lefs[0].replace(str(built[0]), "") == lefs[1].replace(str(built[1]), "")
+
+
+@pytest.mark.parametrize("version", [(3, 11, 7), (3, 11, 99)])
+def test_generation_refuses_python_311(tmp_path, monkeypatch, version):
+    monkeypatch.setattr(generate.sys, "version_info", version)
+    with pytest.raises(generate.GenerateError, match="only under Python 3.12 or later"):
+        generate.run_lclayout("kuio_pre_nor2", tmp_path / "cell.sp", tmp_path / "tech.py", tmp_path,
+                              CELLS / "kuio_pre_nor2.placement.json")
+
+
+def test_generation_takes_python_312(tmp_path, monkeypatch):
+    # pass the version check and stop at the missing technology file
+    monkeypatch.setattr(generate.sys, "version_info", (3, 12, 0))
+    with pytest.raises(FileNotFoundError, match="tech.py"):
+        generate.run_lclayout("kuio_pre_nor2", tmp_path / "cell.sp", tmp_path / "absent" / "tech.py", tmp_path,
+                              CELLS / "kuio_pre_nor2.placement.json")
 
 
 def _gate_areas(cdl):

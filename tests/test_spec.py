@@ -62,5 +62,10 @@ def test_corner_without_rsh_nwell_fails():
 
 def test_unknown_corner_fails():
     loaded = spec.load(LIMITS)
-    with pytest.raises(spec.SpecError, match="kuio.limits.toml.*'ff'"):
-        loaded.corner("ff")
+    with pytest.raises(spec.SpecError, match="kuio.limits.toml.*'nocorner'"):
+        loaded.corner("nocorner")
+
+
+def test_fast_corner_is_read():
+    fast = spec.load(LIMITS).corner("ff")
+    assert (fast.process, fast.vdd, fast.temp) == ("ff", 1.32, -40)

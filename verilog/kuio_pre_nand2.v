@@ -13,8 +13,8 @@ module kuio_pre_nand2 (A, B, Y);
   not (Y, Y_w0);
 
   specify
-    (A => Y) = (0.05893, 0.06499);
-    (B => Y) = (0.06245, 0.06857);
+    (A => Y) = (0.05895, 0.06499);
+    (B => Y) = (0.06243, 0.06857);
   endspecify
 endmodule
 `endcelldefine

@@ -28,7 +28,7 @@ Ports
      - Output, ``Y = !(A&B)``
    * - VDD
      - power
-     - Core supply, 1.2 V at tt and 1.08 V at ss
+     - Core supply, 1.2 V at tt, 1.08 V at ss and 1.32 V at ff
    * - VSS
      - ground
      - Ground
@@ -81,9 +81,9 @@ is the energy that the cell takes for one rising and one falling output,
 without the energy that charges the load.
 
 Leakage is given in two ways. The mean of the states is the mean leakage
-over the input states, and the kit's Liberty files give it as
-cell_leakage_power. The greatest state is the leakage of the worst input
-state, and kuballast's Liberty files give it as cell_leakage_power.
+over the input states, and both the kit's and kuballast's Liberty files give
+it as cell_leakage_power. The greatest state is the leakage of the worst
+input state, which you can read from the leakage_power group of that state.
 
 Figures at tt, 1.2 V and 25 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -98,7 +98,7 @@ Figures at tt, 1.2 V and 25 °C
      - sg13g2_nand2_1
    * - Delay, A to Y, rising output
      - ps
-     - 58.93
+     - 58.95
      - 60.44
    * - Delay, A to Y, falling output
      - ps
@@ -106,7 +106,7 @@ Figures at tt, 1.2 V and 25 °C
      - 80.11
    * - Delay, B to Y, rising output
      - ps
-     - 62.45
+     - 62.43
      - 65.29
    * - Delay, B to Y, falling output
      - ps
@@ -114,15 +114,15 @@ Figures at tt, 1.2 V and 25 °C
      - 84.37
    * - Transition, A to Y, rising output
      - ps
-     - 48.04
+     - 48.06
      - 55.57
    * - Transition, A to Y, falling output
      - ps
-     - 52.91
+     - 52.92
      - 72.32
    * - Transition, B to Y, rising output
      - ps
-     - 51.72
+     - 51.71
      - 58.86
    * - Transition, B to Y, falling output
      - ps
@@ -130,7 +130,7 @@ Figures at tt, 1.2 V and 25 °C
      - 70.15
    * - Internal energy, A to Y
      - fJ
-     - 4.889
+     - 4.890
      - 4.207
    * - Internal energy, B to Y
      - fJ
@@ -138,11 +138,11 @@ Figures at tt, 1.2 V and 25 °C
      - 6.029
    * - Input capacitance, A
      - fF
-     - 3.600
+     - 3.599
      - 2.886
    * - Input capacitance, B
      - fF
-     - 3.400
+     - 3.401
      - 2.978
    * - Leakage, mean of the states
      - pW
@@ -166,7 +166,7 @@ Figures at ss, 1.08 V and 125 °C
      - sg13g2_nand2_1
    * - Delay, A to Y, rising output
      - ps
-     - 81.66
+     - 81.68
      - 85.58
    * - Delay, A to Y, falling output
      - ps
@@ -174,7 +174,7 @@ Figures at ss, 1.08 V and 125 °C
      - 120.5
    * - Delay, B to Y, rising output
      - ps
-     - 86.86
+     - 86.84
      - 91.90
    * - Delay, B to Y, falling output
      - ps
@@ -182,7 +182,7 @@ Figures at ss, 1.08 V and 125 °C
      - 128.1
    * - Transition, A to Y, rising output
      - ps
-     - 74.06
+     - 74.08
      - 80.99
    * - Transition, A to Y, falling output
      - ps
@@ -190,7 +190,7 @@ Figures at ss, 1.08 V and 125 °C
      - 114.6
    * - Transition, B to Y, rising output
      - ps
-     - 79.69
+     - 79.67
      - 85.76
    * - Transition, B to Y, falling output
      - ps
@@ -206,11 +206,11 @@ Figures at ss, 1.08 V and 125 °C
      - 4.946
    * - Input capacitance, A
      - fF
-     - 3.461
+     - 3.460
      - 2.722
    * - Input capacitance, B
      - fF
-     - 3.260
+     - 3.261
      - 2.787
    * - Leakage, mean of the states
      - pW
@@ -220,6 +220,74 @@ Figures at ss, 1.08 V and 125 °C
      - pW
      - 1019
      - 955.4
+
+Figures at ff, 1.32 V and -40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 22 22
+
+   * - Figure
+     - Unit
+     - kuio_pre_nand2
+     - sg13g2_nand2_1
+   * - Delay, A to Y, rising output
+     - ps
+     - 43.98
+     - 42.62
+   * - Delay, A to Y, falling output
+     - ps
+     - 49.72
+     - 58.68
+   * - Delay, B to Y, rising output
+     - ps
+     - 46.24
+     - 46.36
+   * - Delay, B to Y, falling output
+     - ps
+     - 50.80
+     - 60.33
+   * - Transition, A to Y, rising output
+     - ps
+     - 33.60
+     - 39.06
+   * - Transition, A to Y, falling output
+     - ps
+     - 39.08
+     - 53.29
+   * - Transition, B to Y, rising output
+     - ps
+     - 35.81
+     - 41.63
+   * - Transition, B to Y, falling output
+     - ps
+     - 38.28
+     - 51.05
+   * - Internal energy, A to Y
+     - fJ
+     - 5.771
+     - 5.171
+   * - Internal energy, B to Y
+     - fJ
+     - 7.977
+     - 7.380
+   * - Input capacitance, A
+     - fF
+     - 3.747
+     - 3.073
+   * - Input capacitance, B
+     - fF
+     - 3.553
+     - 3.196
+   * - Leakage, mean of the states
+     - pW
+     - 208.9
+     - 184.6
+   * - Leakage, greatest state
+     - pW
+     - 395.8
+     - 315.7
 
 Delay against load
 ------------------
@@ -246,8 +314,10 @@ The command reads these files:
 
 - ``lib/kuio_tt.lib``, kuballast's Liberty file at tt
 - ``lib/kuio_ss.lib``, kuballast's Liberty file at ss
+- ``lib/kuio_ff.lib``, kuballast's Liberty file at ff
 - ``cells/cells.toml``, for the description, function and nearest kit cell
 - ``cells/kuio_pre_nand2.cdl``, for the ports
 - ``signoff/kuio.limits.toml``, for the corners
 - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``, the kit's Liberty file at tt
 - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib``, the kit's Liberty file at ss
+- ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib``, the kit's Liberty file at ff

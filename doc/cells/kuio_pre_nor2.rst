@@ -28,7 +28,7 @@ Ports
      - Output, ``Y = !(A|B)``
    * - VDD
      - power
-     - Core supply, 1.2 V at tt and 1.08 V at ss
+     - Core supply, 1.2 V at tt, 1.08 V at ss and 1.32 V at ff
    * - VSS
      - ground
      - Ground
@@ -81,9 +81,9 @@ is the energy that the cell takes for one rising and one falling output,
 without the energy that charges the load.
 
 Leakage is given in two ways. The mean of the states is the mean leakage
-over the input states, and the kit's Liberty files give it as
-cell_leakage_power. The greatest state is the leakage of the worst input
-state, and kuballast's Liberty files give it as cell_leakage_power.
+over the input states, and both the kit's and kuballast's Liberty files give
+it as cell_leakage_power. The greatest state is the leakage of the worst
+input state, which you can read from the leakage_power group of that state.
 
 Figures at tt, 1.2 V and 25 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -221,6 +221,74 @@ Figures at ss, 1.08 V and 125 °C
      - 671.0
      - 630.6
 
+Figures at ff, 1.32 V and -40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 22 22
+
+   * - Figure
+     - Unit
+     - kuio_pre_nor2
+     - sg13g2_nor2_1
+   * - Delay, A to Y, rising output
+     - ps
+     - 65.38
+     - 69.92
+   * - Delay, A to Y, falling output
+     - ps
+     - 42.64
+     - 44.27
+   * - Delay, B to Y, rising output
+     - ps
+     - 64.12
+     - 67.52
+   * - Delay, B to Y, falling output
+     - ps
+     - 41.09
+     - 40.65
+   * - Transition, A to Y, rising output
+     - ps
+     - 60.69
+     - 67.14
+   * - Transition, A to Y, falling output
+     - ps
+     - 28.89
+     - 35.39
+   * - Transition, B to Y, rising output
+     - ps
+     - 60.87
+     - 69.16
+   * - Transition, B to Y, falling output
+     - ps
+     - 27.17
+     - 32.61
+   * - Internal energy, A to Y
+     - fJ
+     - 7.444
+     - 7.760
+   * - Internal energy, B to Y
+     - fJ
+     - 5.421
+     - 5.146
+   * - Input capacitance, A
+     - fF
+     - 3.279
+     - 3.267
+   * - Input capacitance, B
+     - fF
+     - 3.469
+     - 3.102
+   * - Leakage, mean of the states
+     - pW
+     - 201.2
+     - 198.3
+   * - Leakage, greatest state
+     - pW
+     - 275.0
+     - 256.2
+
 Delay against load
 ------------------
 
@@ -246,8 +314,10 @@ The command reads these files:
 
 - ``lib/kuio_tt.lib``, kuballast's Liberty file at tt
 - ``lib/kuio_ss.lib``, kuballast's Liberty file at ss
+- ``lib/kuio_ff.lib``, kuballast's Liberty file at ff
 - ``cells/cells.toml``, for the description, function and nearest kit cell
 - ``cells/kuio_pre_nor2.cdl``, for the ports
 - ``signoff/kuio.limits.toml``, for the corners
 - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``, the kit's Liberty file at tt
 - ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib``, the kit's Liberty file at ss
+- ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib``, the kit's Liberty file at ff

@@ -64,13 +64,14 @@ class CellTables:
 
     @property
     def cell_leakage_pw(self) -> float:
-        return greatest([value for _, value in self.leakage_pw])
+        # give the mean of the states, as the kit's Liberty files do
+        return mean([value for _, value in self.leakage_pw])
 
 
-def greatest(values: list[float]) -> float:
+def mean(values: list[float]) -> float:
     if not values:
-        raise MeasureError("no values to take the greatest of")
-    return max(values)
+        raise MeasureError("no values to take the mean of")
+    return sum(values) / len(values)
 
 
 def slowest(candidates: list[EdgeTables]) -> EdgeTables:

@@ -4,7 +4,6 @@ import json
 import os
 import platform
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -22,6 +21,8 @@ from kuballast.views import lef
 # placement candidates that are routed in turn, by count
 PLACE_CANDIDATES = 8
 ROUTE_ITERATIONS = 1000
+# first Python whose hash(None) is a constant
+MIN_PYTHON = (3, 12)
 MODEL_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 PIN_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT"}
 
@@ -225,6 +226,12 @@ def check_placement(path: Path, netlist: Path, schematic: Schematic) -> None:
 
 def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, placement_in: Path) -> Path:
     """Route a given placement with lclayout, for a netlist that lies in out_dir."""
+    # refuse Python 3.11: there hash(None) differs between builds of the interpreter, and
+    # lclayout's router breaks cost ties in the order of sets that hold None
+    if sys.version_info < MIN_PYTHON:
+        raise GenerateError(f"lclayout's routing repeats only under Python {MIN_PYTHON[0]}.{MIN_PYTHON[1]} "
+                            f"or later, and this is {platform.python_version()}")
+
     out_dir.mkdir(parents=True, exist_ok=True)
     log = out_dir / f"{cell}.lclayout.log"
     placement = out_dir / f"{cell}.placement.json"
@@ -237,13 +244,7 @@ def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, place
     # run inside the work folder with relative paths, so that no build path reaches the layout
     tech_copy = out_dir / "tech.py"
     tech_copy.write_text(Path(tech_path).read_text())
-    # turn off address randomisation: under Python 3.11 hash(None) follows the interpreter's load
-    # address, and lclayout's router breaks ties in the order of sets that hold None
-    setarch = shutil.which("setarch")
-    if setarch is None:
-        raise GenerateError("setarch (util-linux) is needed to run lclayout without address randomisation")
     command = [
-        setarch, platform.machine(), "--addr-no-randomize",
         sys.executable, "-c", "from lclayout.standalone import main; main()",
         "--cell", cell, "--netlist", Path(netlist).name, "--tech", tech_copy.name,
         "--output-dir", ".", "--placement-file", placement.name,
@@ -251,7 +252,7 @@ def run_lclayout(cell: str, netlist: Path, tech_path: Path, out_dir: Path, place
         "--route-max-iter", str(ROUTE_ITERATIONS), "--log", log.name,
     ]
 
-    # fix the hash seed too: lclayout iterates over sets of net names
+    # fix the hash seed, because lclayout iterates over sets of net names
     env = dict(os.environ, PYTHONHASHSEED="0")
     result = subprocess.run(command, env=env, cwd=out_dir, capture_output=True, text=True)
     gds = out_dir / f"{cell}.gds"

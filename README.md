@@ -4,7 +4,7 @@ kuballast is a cell library for the IHP SG13G2 process. It is planned to hold ba
 
 Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core logic kuio_bank_core, which ORFS places and routes with them. They predrive the gates of the output devices (PGATE and NGATE) and abut the kit's sg13g2_stdcell rows. Their transistor netlists are written by hand in CDL. lclayout generates the layout from that netlist, and a scripted klayout.db step completes it with implant fill, well extension, pin labels and the boundary. `kuballast.kit` reads the row geometry, the well and implant edges, the rule values, the layer numbers and the simulation models from the kit's files under `$PDK_ROOT`.
 
-Each cell has a LEF view, a Liberty view at the tt and ss corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
+Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -12,16 +12,17 @@ The other cells, benches, studies and bank parts of the plan are described in Pl
 
 You need the following on the machine:
 
-- Debian with Python 3.11 (`python3.11`)
+- Debian with Python 3.13 (`python3.13` and `python3.13-venv`), or any Python 3.12 or later as `make PYTHON=...`
 - the ihp-sg13g2 kit at `$PDK_ROOT`
 - `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys`, `openroad`, `iverilog` and `vvp` on `PATH`
 - OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`)
-- `setarch` (util-linux), allowed to turn off address randomisation, because lclayout's routing repeats only without it (Design review, section Repeatable layout from lclayout)
 - the Python package registry, the first time that `make` creates the virtual environment
 
 `signoff` is a tool that the project needs and does not ship. It judges the built cells against the locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which names each open item with its reason.
 
 The virtual environment pins klayout 0.29.12, because lclayout 0.0.18 stops under klayout 0.30.12 (Design review, section Measured facts that differ from the plan).
+
+The generator refuses Python 3.11, because there lclayout's routing of one placement differs between builds of the interpreter (Design review, section Repeatable layout from lclayout). It runs lclayout with `PYTHONHASHSEED=0`, because lclayout iterates over sets of net names.
 
 ## Building
 
@@ -35,7 +36,7 @@ This creates the virtual environment `.venv` with the pinned packages of `pyproj
 
 1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Two builds give byte-identical GDS files.
 2. `signoff extract signoff/kuio.toml` writes the extracted netlists, with wire and contact resistance, into `build/extracted/`.
-3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes `build/lib/kuio_tt.lib` and `build/lib/kuio_ss.lib`.
+3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`).
 4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
 
 The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
@@ -91,7 +92,7 @@ The characteriser drives each input with a straight ramp whose 20 % and 80 % poi
 | rise_power, fall_power | energy drawn from VDD over the edge's window, less leakage and, on a rising output, the load's C V² |
 | input capacitance | charge that the input source delivers over a whole edge, divided by the supply, as the mean over the grid with its range |
 | leakage_power | power that every source delivers in the operating point of each input state |
-| cell_leakage_power | the greatest of the input states |
+| cell_leakage_power | the mean of the input states, as the kit's Liberty files give it |
 
 Each output is checked against its function in every input state before a file is written. An ngspice run that fails, a measure that does not resolve and an output that does not settle within its 10 ns window each stop the characterisation with an error that names the run folder under `build/characterize/`.
 
