@@ -34,7 +34,7 @@ make
 
 This creates the virtual environment `.venv` with the pinned packages of `pyproject.toml` and then runs these steps:
 
-1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Two builds give byte-identical GDS files.
+1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Builds in different folders, under Python 3.12 or later, give byte-identical GDS files.
 2. `signoff extract signoff/kuio.toml` writes the extracted netlists, with wire and contact resistance, into `build/extracted/`.
 3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`).
 4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
