@@ -41,8 +41,14 @@ def test_kit_cell_leakage_is_mean_of_states(kit_cell):
     assert cell.leakage < max(states)
 
 
-@pytest.mark.parametrize("library_path", sorted((ROOT / "lib").glob("kuio_*.lib")), ids=lambda path: path.name)
-def test_committed_cell_leakage_is_mean_of_states(library_path):
+# name one committed library for each corner of the specification, so that a missing one fails
+SPEC_CORNERS = spec.load(ROOT / spec.DEFAULT_PATH).corners
+
+
+@pytest.mark.parametrize("corner", SPEC_CORNERS, ids=lambda corner: corner.name)
+def test_committed_cell_leakage_is_mean_of_states(corner):
+    library_path = ROOT / "lib" / f"{liberty.library_name(corner)}.lib"
+    assert library_path.is_file(), f"no committed library {library_path} for corner {corner.name}"
     library = libtables.load(library_path)
     for name in ("kuio_pre_nand2", "kuio_pre_nor2"):
         cell = libtables.cell(library, name)
