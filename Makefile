@@ -14,7 +14,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract characterize verilog placements views datasheets bank_core tb tb_routed test signoff check clean
+.PHONY: all cells extract characterize verilog placements views datasheets bank_core sta tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -61,6 +61,12 @@ $(ROW_GDS) &:
 bank_core: $(ROW_GDS)
 	$(call timed,bank core flow,flow/bank_core/run.sh $(BANK_CORE))
 
+# time the routed core block at every corner of the specification, with its SPEF
+sta: $(VENV)/installed
+	$(call timed,static timing,$(PY) -m kuballast.sta --design kuio_bank_core \
+		--netlist $(BANK_CORE_RESULTS)/6_final.v --spef $(BANK_CORE_RESULTS)/6_final.spef \
+		--sdc $(BANK_CORE_RESULTS)/6_final.sdc --liberty 'lib/kuio_{corner}.lib' --work build/sta/bank_core)
+
 # run the core block's testbench on its RTL, then on the routed netlist
 tb:
 	$(call timed,rtl testbench,tb/run_bank_core.sh build/tb/rtl rtl/kuio_bank_core.v)
@@ -81,6 +87,7 @@ signoff:
 
 check: all
 	$(MAKE) --no-print-directory bank_core
+	$(MAKE) --no-print-directory sta
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory tb
 	$(MAKE) --no-print-directory tb_routed

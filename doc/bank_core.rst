@@ -118,6 +118,55 @@ The configuration makes the run repeatable and the layout clean:
 - The die is 150 x 150 um, because the platform's power ring needs a core
   of about 100 um.
 
+Timing
+------
+
+``make sta``, which ``make check`` runs right after the flow, times the
+routed block with OpenSTA at every corner of the specification: tt, ss and
+ff. ``python -m kuballast.sta`` reads the routed netlist ``6_final.v``, the
+flow's parasitics ``6_final.spef`` and its constraints ``6_final.sdc``
+(the 10 ns clock of ``flow/bank_core/constraint.sdc`` with the clock tree
+propagated), with the kit's standard-cell Liberty file of the corner
+(``sg13g2_stdcell_typ_1p20V_25C``, ``slow_1p08V_125C`` and
+``fast_1p32V_m40C``) and the library's own ``lib/kuio_tt.lib``,
+``kuio_ss.lib`` and ``kuio_ff.lib``. It prints the worst hold and the worst
+setup slack of each corner with its endpoint, writes the five worst paths of
+each path group to ``build/sta/bank_core/CORNER/paths.rpt``, and fails on a
+negative slack. Recovery and removal checks of the asynchronous reset count
+as setup and hold.
+
+The run also fails when it cannot time the block as built:
+
+- a Liberty file or the SPEF is missing, or a Liberty file was made at
+  another supply or temperature than the corner;
+- a cell of the netlist is in no Liberty file, which OpenSTA would time as a
+  black box with a warning;
+- a net of the netlist has no parasitics in the SPEF;
+- a register has no clock or more than one, or the constraints hold a loop
+  or a generated clock;
+- OpenSTA stops, prints a warning or a line that the runner does not know,
+  or times no hold or no setup path.
+
+The constraints leave four endpoints untimed on purpose: the D inputs of the
+synchronisers' first flops, which take ``rx`` asynchronously. The runner
+counts them on each line.
+
+The flow extracts its SPEF once, with the platform's single set of OpenRCX
+rules, so the ss and ff runs use the same wiring resistance and capacitance
+as tt, not the worst-case and best-case interconnect of those corners. On
+this block the wiring hardly matters for hold: with no parasitics at all the
+worst hold slack at ff is 0.127 ns instead of 0.128 ns, and at ss 0.300 ns
+instead of 0.302 ns (OpenSTA on the same netlist without ``read_spef``, run
+once and not in ``make check``).
+
+The unit tests time two flip-flops that swap their values, alone and with a
+kuio_pre_nand2 in one path (``tests/cases/sta/``). At tt the worst hold and
+setup slacks lie within 1 ps of a hand calculation from the kit's tables of
+sg13g2_dfrbpq_1. A hold or setup uncertainty 2 ps past the slack fails the
+run and 2 ps inside it passes. A missing SPEF or Liberty file, a Liberty
+file of another corner, one without the row cell, a SPEF without one net,
+garbled constraints and constraints without a clock each fail it.
+
 Testbench
 ---------
 
@@ -219,12 +268,42 @@ signoff's routed check passed on this block in the same ``make check``
 the kit's KLayout DRC). signoff notes that it does not check the block's
 timing, antennas and density there. The flow's own antenna check, which now
 reads the row cells' antenna figures from their LEF, found no net and no
-pin violation after global and after detailed routing. Three probes on the
-block with the first layout of the row cells covered timing, antennas and
-density once, and none of them runs in ``make check``:
+pin violation after global and after detailed routing.
 
-- OpenSTA with the kit's slow Liberty, ``lib/kuio_ss.lib`` and the flow's
-  SPEF gave a worst setup slack of 7.12 ns and a worst hold slack of 0.30 ns.
+``make sta`` in the ``make check`` of the last fresh-clone ``.ci/run`` of
+the fast-corner change timed the block at the three corners of the
+specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 35 35
+
+   * - Corner
+     - Kit library
+     - Worst hold slack
+     - Worst setup slack
+   * - tt
+     - typ, 1.20 V, 25 C
+     - 0.193 ns, ``g_bit[2].sync_q[1]`` D
+     - 7.433 ns, ``g_bit[0].enable_q`` RESET_B (recovery)
+   * - ss
+     - slow, 1.08 V, 125 C
+     - 0.302 ns, ``g_bit[2].sync_q[1]`` D
+     - 7.136 ns, ``g_bit[0].enable_q`` RESET_B (recovery)
+   * - ff
+     - fast, 1.32 V, -40 C
+     - 0.128 ns, ``g_bit[2].sync_q[1]`` D
+     - 7.633 ns, ``g_bit[0].enable_q`` RESET_B (recovery)
+
+The least hold slack is at ff, on the synchroniser's flop-to-flop path,
+whose Q drives the next D with no gate between. The least setup slack is at
+ss, on the reset's recovery check: ``rst_n`` arrives 2 ns into the cycle and
+passes the input buffer and two buffers that placement added. An earlier probe at ss, on the block with the
+first layout of the row cells, gave 7.12 ns and 0.30 ns.
+
+Two probes on the block with the first layout of the row cells covered
+antennas and density once, and neither runs in ``make check``:
+
 - The kit's ``run_drc.py --antenna_only`` found no violation. The flow's own
   antenna repair found none either, but at that time it skipped the row
   cells' pins, whose LEF had no antenna figures.

@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -131,27 +130,13 @@ def load_ours(path: Path, corner: spec.Corner) -> libtables.LibraryData:
     return library
 
 
-def header_matches(text: str, key: str, expected) -> bool:
-    # take a simple or complex attribute, without quotes, brackets and spaces
-    match = re.search(rf"^\s*{key}\s*[:(]([^;]*);", text, re.MULTILINE)
-    if match is None:
-        return False
-    found = re.sub(r'[\s"()]', "", match.group(1))
-
-    # compare numbers as numbers, so that 50 matches 50.0
-    try:
-        return float(found) == float(expected)
-    except ValueError:
-        return found == str(expected)
-
-
 def load_kit(path: Path) -> libtables.LibraryData:
     library = libtables.load(path)
 
     # check the units and thresholds
     text = path.read_text()
     for key, expected in KIT_ATTRIBUTES.items():
-        if not header_matches(text, key, expected):
+        if not libtables.header_matches(text, key, expected):
             raise DatasheetError(f"{path}: {key} is missing or differs from {expected}, "
                                  f"which the project's files use")
     return library

@@ -3,11 +3,17 @@
 from __future__ import annotations
 
 import bisect
+import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+
+
+# timing types of checks between two pins rather than delays
+CONSTRAINT_TYPES = ("setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_", "nochange_",
+                    "min_pulse_width", "minimum_period")
 
 
 class LibertyReadError(Exception):
@@ -32,6 +38,7 @@ class CellData:
     functions: dict[str, str] = field(default_factory=dict)
     timing: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)
     senses: dict[tuple[str, str], str] = field(default_factory=dict)
+    constraints: dict[tuple[str, str, str], dict[str, Table]] = field(default_factory=dict)
     power: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)
 
 
@@ -100,9 +107,15 @@ def _cell(group, templates: dict) -> CellData:
             cell.functions[pin_name] = _text(pin["function"])
         for timing in pin.get_groups("timing"):
             key = (_text(timing["related_pin"]), pin_name)
+            kind = _text(timing.get("timing_type", ""))
+            tables = {sub.group_name: _table(sub, templates, f"{where} {key[0]} to {pin_name} {sub.group_name}")
+                      for sub in timing.groups}
+            # keep setup, hold, recovery and removal apart, as they share their pins
+            if kind.startswith(CONSTRAINT_TYPES):
+                cell.constraints[(*key, kind)] = tables
+                continue
             cell.senses[key] = _text(timing.get("timing_sense", ""))
-            cell.timing[key] = {sub.group_name: _table(sub, templates, f"{where} {key[0]} to {pin_name} {sub.group_name}")
-                                for sub in timing.groups}
+            cell.timing[key] = tables
         for power in pin.get_groups("internal_power"):
             if power.get("related_pin") is None:
                 continue
@@ -110,6 +123,21 @@ def _cell(group, templates: dict) -> CellData:
             cell.power[key] = {sub.group_name: _table(sub, templates, f"{where} {key[0]} to {pin_name} {sub.group_name}")
                                for sub in power.groups}
     return cell
+
+
+def header_matches(text: str, key: str, expected) -> bool:
+    """Whether a header attribute of a Liberty text has the expected value."""
+    # take a simple or complex attribute, without quotes, brackets and spaces
+    match = re.search(rf"^\s*{key}\s*[:(]([^;]*);", text, re.MULTILINE)
+    if match is None:
+        return False
+    found = re.sub(r'[\s"()]', "", match.group(1))
+
+    # compare numbers as numbers, so that 50 matches 50.0
+    try:
+        return float(found) == float(expected)
+    except ValueError:
+        return found == str(expected)
 
 
 @lru_cache(maxsize=None)

@@ -14,7 +14,7 @@ You need the following on the machine:
 
 - Debian with Python 3.13 (`python3.13` and `python3.13-venv`), or any Python 3.12 or later as `make PYTHON=...`
 - the ihp-sg13g2 kit at `$PDK_ROOT`
-- `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys`, `openroad`, `iverilog` and `vvp` on `PATH`
+- `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `yosys`, `openroad`, OpenSTA (`sta`), `iverilog` and `vvp` on `PATH`
 - OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`)
 - the Python package registry, the first time that `make` creates the virtual environment
 
@@ -47,13 +47,21 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 
 `make bank_core` places and routes kuio_bank_core in `build/bank_core/` with the row cells as they are drawn now, and `make tb` and `make tb_routed` run its testbench on the RTL and on the routed netlist (Core block kuio_bank_core, sections Building and Testbench).
 
+`make sta` times the routed kuio_bank_core with OpenSTA (`python -m kuballast.sta`) at every corner of the specification. It uses the flow's netlist, SPEF and constraints, the kit's standard-cell Liberty file of each corner and the library's own `lib/kuio_CORNER.lib`. It prints the worst hold and setup slack of each corner with its endpoint, and fails on a negative slack, on a missing or mismatched input, on a cell that no Liberty file holds and on any warning from OpenSTA (Core block kuio_bank_core, section Timing). In the `make check` of the last fresh-clone `.ci/run` of the fast-corner change, the block met its 10 ns clock at all three corners:
+
+| Corner | Worst hold slack | Worst setup slack |
+|---|---|---|
+| tt (1.20 V, 25 C) | 0.193 ns | 7.433 ns |
+| ss (1.08 V, 125 C) | 0.302 ns | 7.136 ns |
+| ff (1.32 V, -40 C) | 0.128 ns | 7.633 ns |
+
 Run the tests with:
 
 ```
 make check
 ```
 
-This rebuilds both cells and their views from source as `make` does, places and routes kuio_bank_core, runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds both cells and their views from source as `make` does, places and routes kuio_bank_core, times it at every corner (`make sta`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -61,7 +69,7 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py` |
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
 | `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
