@@ -1,8 +1,8 @@
 # Static timing runner tests
 
-import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -17,11 +17,26 @@ CLOCK_SLEW_NS = 0.1
 WIRE_PF = 0.004
 
 
-def run(tmp_path, *extra, design="kuio_sta_swap", netlist=CASES / "swap.v", spef=CASES / "swap.spef",
-        sdc=CASES / "swap.sdc", corner="tt", env=None):
-    command = [sys.executable, "-m", "kuballast.sta", "--netlist", str(netlist), "--spef", str(spef),
-               "--sdc", str(sdc), "--design", design, "--corner", corner, "--work", str(tmp_path / "sta"), *extra]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
+@dataclass
+class Result:
+    returncode: int
+    stdout: str
+    stderr: str
+
+
+@pytest.fixture
+def run(monkeypatch, capsys):
+    """The command's main() in this process, from the project's root."""
+    monkeypatch.chdir(ROOT)
+
+    def call(tmp_path, *extra, design="kuio_sta_swap", netlist=CASES / "swap.v", spef=CASES / "swap.spef",
+             sdc=CASES / "swap.sdc", corner="tt"):
+        capsys.readouterr()
+        code = sta.main(["--netlist", str(netlist), "--spef", str(spef), "--sdc", str(sdc), "--design", design,
+                         "--corner", corner, "--work", str(tmp_path / "sta"), *extra])
+        captured = capsys.readouterr()
+        return Result(code, captured.out, captured.err)
+    return call
 
 
 def time_swap(tmp_path, sdc=CASES / "swap.sdc"):
@@ -59,7 +74,7 @@ def test_slacks_match_a_hand_calculation(tmp_path):
     assert timing.met
 
 
-def test_hold_uncertainty_just_past_the_slack_fails(tmp_path):
+def test_hold_uncertainty_just_past_the_slack_fails(tmp_path, run):
     slack = time_swap(tmp_path / "clean").hold.ns
     inside = run(tmp_path / "inside", sdc=with_uncertainty(tmp_path, "hold", slack - 0.002))
     assert inside.returncode == 0, inside.stderr
@@ -69,7 +84,7 @@ def test_hold_uncertainty_just_past_the_slack_fails(tmp_path):
     assert "sta: FAIL, negative slack: hold at tt" in past.stdout
 
 
-def test_setup_uncertainty_just_past_the_slack_fails(tmp_path):
+def test_setup_uncertainty_just_past_the_slack_fails(tmp_path, run):
     slack = time_swap(tmp_path / "clean").setup.ns
     inside = run(tmp_path / "inside", sdc=with_uncertainty(tmp_path, "setup", slack - 0.002))
     assert inside.returncode == 0, inside.stderr
@@ -78,12 +93,12 @@ def test_setup_uncertainty_just_past_the_slack_fails(tmp_path):
     assert "sta: FAIL, negative slack: setup at tt" in past.stdout
 
 
-def test_every_corner_of_the_specification_is_timed(tmp_path):
+def test_every_corner_of_the_specification_is_timed(tmp_path, run):
     result = run(tmp_path, "--liberty", "lib/kuio_{corner}.lib", design="kuio_sta_swap_nand",
                  netlist=CASES / "swap_nand.v", spef=CASES / "swap_nand.spef", corner="ff")
     assert result.returncode == 0, result.stderr
     assert "sta: ff worst hold slack" in result.stdout
-    # without a corner, all three of the specification
+    # without a corner, all three of the specification, through the command line
     command = [sys.executable, "-m", "kuballast.sta", "--netlist", str(CASES / "swap.v"), "--spef",
                str(CASES / "swap.spef"), "--sdc", str(CASES / "swap.sdc"), "--design", "kuio_sta_swap",
                "--work", str(tmp_path / "all")]
@@ -92,19 +107,19 @@ def test_every_corner_of_the_specification_is_timed(tmp_path):
     assert [line.split()[1] for line in result.stdout.splitlines() if " worst hold " in line] == ["tt", "ss", "ff"]
 
 
-def test_missing_spef_fails(tmp_path):
+def test_missing_spef_fails(tmp_path, run):
     result = run(tmp_path, spef=tmp_path / "none.spef")
     assert result.returncode == 1
     assert "none.spef: no such SPEF" in result.stderr
 
 
-def test_missing_liberty_fails(tmp_path):
+def test_missing_liberty_fails(tmp_path, run):
     result = run(tmp_path, "--liberty", str(tmp_path / "kuio_{corner}.lib"))
     assert result.returncode == 1
     assert "cannot read Liberty file" in result.stderr
 
 
-def test_liberty_without_a_cell_of_the_netlist_fails(tmp_path):
+def test_liberty_without_a_cell_of_the_netlist_fails(tmp_path, run):
     # OpenSTA would time the block with the row cell as a black box
     result = run(tmp_path, design="kuio_sta_swap_nand", netlist=CASES / "swap_nand.v",
                  spef=CASES / "swap_nand.spef")
@@ -112,13 +127,13 @@ def test_liberty_without_a_cell_of_the_netlist_fails(tmp_path):
     assert "module kuio_pre_nand2 not found" in result.stderr
 
 
-def test_liberty_of_another_corner_fails(tmp_path):
+def test_liberty_of_another_corner_fails(tmp_path, run):
     result = run(tmp_path, "--liberty", "lib/kuio_ss.lib", corner="ff")
     assert result.returncode == 1
     assert "lib/kuio_ss.lib: nom_voltage is missing or differs from corner ff's 1.32" in result.stderr
 
 
-def test_spef_without_a_net_fails(tmp_path):
+def test_spef_without_a_net_fails(tmp_path, run):
     text = (CASES / "swap.spef").read_text()
     start = text.index("*D_NET q1 ")
     spef = tmp_path / "short.spef"
@@ -128,7 +143,7 @@ def test_spef_without_a_net_fails(tmp_path):
     assert "found 1 unannotated drivers" in result.stderr
 
 
-def test_garbled_constraints_fail(tmp_path):
+def test_garbled_constraints_fail(tmp_path, run):
     sdc = tmp_path / "garbled.sdc"
     sdc.write_text("create_clock -name clk -period [get_ports clk\n")
     result = run(tmp_path, sdc=sdc)
@@ -136,7 +151,7 @@ def test_garbled_constraints_fail(tmp_path):
     assert "OpenSTA exited with 1" in result.stderr
 
 
-def test_constraints_without_a_clock_fail(tmp_path):
+def test_constraints_without_a_clock_fail(tmp_path, run):
     sdc = tmp_path / "noclock.sdc"
     sdc.write_text("set_load 0.01 [all_outputs]\n")
     result = run(tmp_path, sdc=sdc)
@@ -144,17 +159,17 @@ def test_constraints_without_a_clock_fail(tmp_path):
     assert "unclocked register" in result.stderr
 
 
-def test_unknown_corner_fails(tmp_path):
+def test_unknown_corner_fails(tmp_path, run):
     result = run(tmp_path, corner="nokit")
     assert result.returncode == 1
     assert "unknown corner 'nokit'" in result.stderr
 
 
-def test_missing_opensta_fails(tmp_path):
-    # the runner starts from its interpreter's full path, so an empty folder on PATH hides only sta
+def test_missing_opensta_fails(tmp_path, run, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
-    result = run(tmp_path, env={**os.environ, "PATH": str(folder)})
+    monkeypatch.setenv("PATH", str(folder))
+    result = run(tmp_path)
     assert result.returncode == 1
     assert "OpenSTA (sta) is not on PATH" in result.stderr
 
@@ -188,7 +203,7 @@ def test_zero_slack_is_met_and_just_below_is_not(hold, met):
     (output("kuio_sta: hold 0.1 a/D", "kuio_sta: setup 1.0 b/D", "stray words"), "OpenSTA printed: stray words"),
     ("kuio_sta: hold 0.1 a/D\nkuio_sta: setup 1.0 b/D", "did not report the parasitic annotation"),
     ("", "did not report the parasitic annotation"),
-])
+], ids=["no setup", "hold none", "infinite", "not a number", "warning", "stray line", "no annotation", "empty"])
 def test_parse_refuses_incomplete_or_garbled_output(text, message):
     with pytest.raises(sta.StaError, match=message):
         sta.parse(text, "case")
