@@ -61,11 +61,15 @@ $(ROW_GDS) &:
 bank_core: $(ROW_GDS)
 	$(call timed,bank core flow,flow/bank_core/run.sh $(BANK_CORE))
 
-# time the routed core block at every corner of the specification, with its SPEF
+# time the routed core block at every corner of the specification, with its SPEF;
+# the synchronisers' first flops take rx asynchronously, so their D inputs stay untimed
+BANK_CORE_UNTIMED := 4
+
 sta: $(VENV)/installed
 	$(call timed,static timing,$(PY) -m kuballast.sta --design kuio_bank_core \
 		--netlist $(BANK_CORE_RESULTS)/6_final.v --spef $(BANK_CORE_RESULTS)/6_final.spef \
-		--sdc $(BANK_CORE_RESULTS)/6_final.sdc --liberty 'lib/kuio_{corner}.lib' --work build/sta/bank_core)
+		--sdc $(BANK_CORE_RESULTS)/6_final.sdc --liberty 'lib/kuio_{corner}.lib' --work build/sta/bank_core \
+		--untimed $(BANK_CORE_UNTIMED))
 
 # run the core block's testbench on its RTL, then on the routed netlist
 tb:

@@ -137,19 +137,22 @@ as setup and hold.
 
 The run also fails when it cannot time the block as built:
 
-- a Liberty file or the SPEF is missing, or a Liberty file was made at
-  another supply or temperature than the corner;
-- a cell of the netlist is in no Liberty file, which OpenSTA would time as a
-  black box with a warning;
-- a net of the netlist has no parasitics in the SPEF;
-- a register has no clock or more than one, or the constraints hold a loop
-  or a generated clock;
+- A Liberty file or the SPEF is missing, or a Liberty file was made at
+  another supply or temperature than the corner.
+- A cell of the netlist is in no Liberty file, which OpenSTA would time as a
+  black box with a warning.
+- A net of the netlist has no parasitics in the SPEF.
+- A register has no clock or more than one, or the constraints hold a loop
+  or a generated clock.
 - OpenSTA stops, prints a warning or a line that the runner does not know,
   or times no hold or no setup path.
+- Another number of endpoints than the four below is left untimed.
 
-The constraints leave four endpoints untimed on purpose: the D inputs of the
-synchronisers' first flops, which take ``rx`` asynchronously. The runner
-counts them on each line.
+The constraints leave four endpoints untimed on purpose. They are the D
+inputs of the synchronisers' first flops, which take ``rx`` asynchronously.
+``make sta`` passes that count (``--untimed 4``), so a change of the
+constraints or the netlist that leaves another endpoint untimed fails the
+run.
 
 The flow extracts its SPEF once, with the platform's single set of OpenRCX
 rules, so the ss and ff runs use the same wiring resistance and capacitance
@@ -165,7 +168,8 @@ setup slacks lie within 1 ps of a hand calculation from the kit's tables of
 sg13g2_dfrbpq_1. A hold or setup uncertainty 2 ps past the slack fails the
 run and 2 ps inside it passes. A missing SPEF or Liberty file, a Liberty
 file of another corner, one without the row cell, a SPEF without one net,
-garbled constraints and constraints without a clock each fail it.
+garbled constraints, constraints without a clock and one untimed endpoint
+more or fewer than expected each fail it.
 
 Testbench
 ---------

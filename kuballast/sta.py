@@ -145,9 +145,10 @@ def run_corner(corner: spec.Corner, liberty: list[Path], netlist: Path, spef: Pa
 
 
 def describe(timing: CornerTiming) -> str:
+    plural = "" if timing.untimed == 1 else "s"
     return (f"sta: {timing.corner} worst hold slack {timing.hold.ns:.3f} ns at {timing.hold.endpoint}, "
             f"worst setup slack {timing.setup.ns:.3f} ns at {timing.setup.endpoint}; "
-            f"{timing.untimed} endpoints untimed by the constraints; paths in {timing.report}")
+            f"{timing.untimed} endpoint{plural} untimed by the constraints; paths in {timing.report}")
 
 
 def main(argv: list[str]) -> int:
@@ -163,7 +164,11 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--corner", action="append", default=[], help="corner to time (default: every corner)")
     parser.add_argument("--limits", default=spec.DEFAULT_PATH, help="specification with the corners")
     parser.add_argument("--work", default="build/sta", help="folder for the logs and path reports")
+    parser.add_argument("--untimed", type=int, default=None,
+                        help="how many endpoints the constraints leave untimed on purpose; another count fails")
     args = parser.parse_args(argv)
+    if args.untimed is not None and args.untimed < 0:
+        parser.error("--untimed must be 0 or more")
 
     failed = []
     try:
@@ -175,6 +180,9 @@ def main(argv: list[str]) -> int:
                                 args.design, Path(args.work))
             print(describe(timing), flush=True)
             failed += [f"{slack.kind} at {corner.name}" for slack in (timing.hold, timing.setup) if slack.ns < 0]
+            if args.untimed is not None and timing.untimed != args.untimed:
+                raise StaError(f"corner {corner.name}: {timing.untimed} endpoints are untimed, but the block "
+                               f"leaves {args.untimed} untimed on purpose; see {timing.report}")
     except (spec.SpecError, StaError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("sta: FAIL", flush=True)

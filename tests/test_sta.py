@@ -107,6 +107,20 @@ def test_every_corner_of_the_specification_is_timed(tmp_path, run):
     assert [line.split()[1] for line in result.stdout.splitlines() if " worst hold " in line] == ["tt", "ss", "ff"]
 
 
+# a disabled clock-to-Q arc of ff0 leaves ff1's D without a timed path
+@pytest.mark.parametrize("disabled, expected, code", [
+    (False, 0, 0), (False, 1, 1), (True, 1, 0), (True, 0, 1),
+], ids=["none of none", "one of none", "one of one", "none of one"])
+def test_untimed_endpoints_must_be_those_expected(tmp_path, run, disabled, expected, code):
+    sdc = tmp_path / "swap.sdc"
+    extra = "set_disable_timing -from CLK -to Q [get_cells ff0]\n" if disabled else ""
+    sdc.write_text((CASES / "swap.sdc").read_text() + extra)
+    result = run(tmp_path, "--untimed", str(expected), sdc=sdc)
+    assert result.returncode == code, result.stderr
+    if code:
+        assert f"{int(disabled)} endpoints are untimed, but the block leaves {expected} untimed" in result.stderr
+
+
 def test_missing_spef_fails(tmp_path, run):
     result = run(tmp_path, spef=tmp_path / "none.spef")
     assert result.returncode == 1

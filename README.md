@@ -47,7 +47,7 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 
 `make bank_core` places and routes kuio_bank_core in `build/bank_core/` with the row cells as they are drawn now, and `make tb` and `make tb_routed` run its testbench on the RTL and on the routed netlist (Core block kuio_bank_core, sections Building and Testbench).
 
-`make sta` times the routed kuio_bank_core with OpenSTA (`python -m kuballast.sta`) at every corner of the specification. It uses the flow's netlist, SPEF and constraints, the kit's standard-cell Liberty file of each corner and the library's own `lib/kuio_CORNER.lib`. It prints the worst hold and setup slack of each corner with its endpoint, and fails on a negative slack, on a missing or mismatched input, on a cell that no Liberty file holds and on any warning from OpenSTA (Core block kuio_bank_core, section Timing). In the `make check` of the last fresh-clone `.ci/run` of the fast-corner change, the block met its 10 ns clock at all three corners:
+`make sta` times the routed kuio_bank_core with OpenSTA (`python -m kuballast.sta`) at every corner of the specification. It uses the flow's netlist, SPEF and constraints, the kit's standard-cell Liberty file of each corner and the library's own `lib/kuio_CORNER.lib`. It prints the worst hold and setup slack of each corner with its endpoint, and fails on a negative slack, on a missing or mismatched input, on a cell that no Liberty file holds, on any warning from OpenSTA and on another count of untimed endpoints than the four synchroniser inputs (Core block kuio_bank_core, section Timing). In the `make check` of the last fresh-clone `.ci/run` of the fast-corner change, the block met its 10 ns clock at all three corners:
 
 | Corner | Worst hold slack | Worst setup slack |
 |---|---|---|
