@@ -1,5 +1,6 @@
 # Static timing runner tests
 
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -147,6 +148,15 @@ def test_liberty_of_another_corner_fails(tmp_path, run):
     assert "lib/kuio_ss.lib: nom_voltage is missing or differs from corner ff's 1.32" in result.stderr
 
 
+def test_liberty_path_with_a_space_fails(tmp_path, run):
+    folder = tmp_path / "two words"
+    folder.mkdir()
+    shutil.copy(ROOT / "lib" / "kuio_tt.lib", folder)
+    result = run(tmp_path, "--liberty", str(folder / "kuio_{corner}.lib"))
+    assert result.returncode == 1
+    assert "a Liberty path holds a space" in result.stderr
+
+
 def test_spef_without_a_net_fails(tmp_path, run):
     text = (CASES / "swap.spef").read_text()
     start = text.index("*D_NET q1 ")
@@ -157,20 +167,16 @@ def test_spef_without_a_net_fails(tmp_path, run):
     assert "found 1 unannotated drivers" in result.stderr
 
 
-def test_garbled_constraints_fail(tmp_path, run):
-    sdc = tmp_path / "garbled.sdc"
-    sdc.write_text("create_clock -name clk -period [get_ports clk\n")
+@pytest.mark.parametrize("text, message", [
+    ("create_clock -name clk -period [get_ports clk\n", "OpenSTA exited with 1"),
+    ("set_load 0.01 [all_outputs]\n", "unclocked register"),
+], ids=["garbled", "no clock"])
+def test_bad_constraints_fail(tmp_path, run, text, message):
+    sdc = tmp_path / "bad.sdc"
+    sdc.write_text(text)
     result = run(tmp_path, sdc=sdc)
     assert result.returncode == 1
-    assert "OpenSTA exited with 1" in result.stderr
-
-
-def test_constraints_without_a_clock_fail(tmp_path, run):
-    sdc = tmp_path / "noclock.sdc"
-    sdc.write_text("set_load 0.01 [all_outputs]\n")
-    result = run(tmp_path, sdc=sdc)
-    assert result.returncode == 1
-    assert "unclocked register" in result.stderr
+    assert message in result.stderr
 
 
 def test_unknown_corner_fails(tmp_path, run):
