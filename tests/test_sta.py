@@ -75,23 +75,15 @@ def test_slacks_match_a_hand_calculation(tmp_path):
     assert timing.met
 
 
-def test_hold_uncertainty_just_past_the_slack_fails(tmp_path, run):
-    slack = time_swap(tmp_path / "clean").hold.ns
-    inside = run(tmp_path / "inside", sdc=with_uncertainty(tmp_path, "hold", slack - 0.002))
+@pytest.mark.parametrize("kind", ["hold", "setup"])
+def test_uncertainty_just_past_the_slack_fails(tmp_path, run, kind):
+    slack = getattr(time_swap(tmp_path / "clean"), kind).ns
+    inside = run(tmp_path / "inside", sdc=with_uncertainty(tmp_path, kind, slack - 0.002))
     assert inside.returncode == 0, inside.stderr
-    past = run(tmp_path / "past", sdc=with_uncertainty(tmp_path, "hold", slack + 0.002))
+    past = run(tmp_path / "past", sdc=with_uncertainty(tmp_path, kind, slack + 0.002))
     assert past.returncode == 1
-    assert "sta: tt worst hold slack -0.002 ns" in past.stdout
-    assert "sta: FAIL, negative slack: hold at tt" in past.stdout
-
-
-def test_setup_uncertainty_just_past_the_slack_fails(tmp_path, run):
-    slack = time_swap(tmp_path / "clean").setup.ns
-    inside = run(tmp_path / "inside", sdc=with_uncertainty(tmp_path, "setup", slack - 0.002))
-    assert inside.returncode == 0, inside.stderr
-    past = run(tmp_path / "past", sdc=with_uncertainty(tmp_path, "setup", slack + 0.002))
-    assert past.returncode == 1
-    assert "sta: FAIL, negative slack: setup at tt" in past.stdout
+    assert f"worst {kind} slack -0.002 ns" in past.stdout
+    assert f"sta: FAIL, negative slack: {kind} at tt" in past.stdout
 
 
 def test_every_corner_of_the_specification_is_timed(tmp_path, run):
