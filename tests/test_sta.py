@@ -114,6 +114,13 @@ def test_untimed_endpoints_must_be_those_expected(tmp_path, run, disabled, expec
         assert f"{int(disabled)} endpoints are untimed, but the block leaves {expected} untimed" in result.stderr
 
 
+def test_negative_untimed_count_is_refused(tmp_path, run):
+    with pytest.raises(SystemExit) as stop:
+        run(tmp_path, "--untimed", "-1")
+    assert stop.value.code == 2
+    assert run(tmp_path, "--untimed", "0").returncode == 0
+
+
 def test_missing_spef_fails(tmp_path, run):
     result = run(tmp_path, spef=tmp_path / "none.spef")
     assert result.returncode == 1
