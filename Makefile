@@ -4,6 +4,7 @@ PYTHON ?= python3.13
 VENV := .venv
 PY := $(VENV)/bin/python
 ROW_CELLS := kuio_pre_nand2 kuio_pre_nor2
+BLOCKS := kuio_drv_npbal
 SIGNOFF_LOG := build/signoff.out
 BANK_CORE := build/bank_core
 BANK_CORE_RESULTS := $(BANK_CORE)/results/ihp-sg13g2/kuio_bank_core/base
@@ -25,10 +26,12 @@ $(VENV)/installed: pyproject.toml
 
 cells: $(VENV)/installed
 	$(call timed,row cells,rm -rf build/rowcells build/gds build/lef && $(PY) -m kuballast.rowcells.generate $(ROW_CELLS))
+	$(call timed,blocks,$(PY) -m kuballast.blocks.driver && $(PY) -m kuballast.blocks.join)
 
-# write the netlists that signoff simulates, for the characteriser
+# write the netlists that signoff simulates, for the characteriser; the NWell-ballasted
+# driver is left out, because Magic joins its drains to PAD through the bridge wells
 extract: cells
-	$(call timed,extraction,rm -rf build/extracted && signoff extract signoff/kuio.toml)
+	$(call timed,extraction,rm -rf build/extracted && signoff extract signoff/kuio.toml $(ROW_CELLS))
 
 characterize: extract
 	$(call timed,characterisation,rm -rf build/characterize build/lib && $(PY) -m kuballast.characterize $(ROW_CELLS))

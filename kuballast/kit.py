@@ -24,6 +24,11 @@ LAYER_PROPERTIES = Path("libs.tech/klayout/tech/sg13g2.lyp")
 NGSPICE_MODELS = Path("libs.tech/ngspice/models")
 NGSPICE_OSDI = Path("libs.tech/ngspice/osdi")
 STDCELL_LIBERTY = Path("libs.ref/sg13g2_stdcell/lib")
+IO_LEF = Path("libs.ref/sg13g2_io/lef/sg13g2_io.lef")
+IO_GDS = Path("libs.ref/sg13g2_io/gds/sg13g2_io.gds")
+IO_REFERENCE = "sg13g2_IOPadOut16mA"
+IO_CHECK_CELLS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA", "sg13g2_IOPadInOut16mA", "sg13g2_IOPadIn")
+IO_EDGE_LAYERS = ("NWell.drawing", "pSD.drawing", "Activ.drawing", "Metal1.drawing")
 
 
 class KitError(Exception):
@@ -353,6 +358,175 @@ def row_edges(kit: str = DEFAULT_KIT, reference: str = DEFAULT_REFERENCE, gds_pa
                ("NWell.drawing", "pSD.drawing", "Activ.drawing", "Cont.drawing")}
     sources["boundary"] = boundary_layer(kit)
     return _row_edges(_kit_file(kit, gds_path, STDCELL_GDS), reference, tuple(sources.items()))
+
+
+# I/O cells
+
+@dataclass(frozen=True)
+class RailStrip:
+    net: str
+    layer: str
+    y0: float
+    y1: float
+
+
+@dataclass(frozen=True)
+class IoGeometry:
+    site: str
+    pitch: float
+    height: float
+    strips: tuple[RailStrip, ...]
+    pad: tuple[tuple[str, float, float, float, float], ...]
+
+    def bands(self, net: str, layer: str) -> tuple[tuple[float, float], ...]:
+        found = tuple(sorted((strip.y0, strip.y1) for strip in self.strips
+                             if strip.net == net and strip.layer == layer))
+        if not found:
+            raise KitError(f"the {self.site} I/O cell has no {net} strip on {layer}")
+        return found
+
+
+@dataclass(frozen=True)
+class EdgeStrip:
+    layer: str
+    y0: float
+    y1: float
+    overhang: float
+
+
+def _lef_rects(ports: list[str], pin: str, where: str) -> list[tuple[str, float, float, float, float]]:
+    rects = []
+    for port in ports:
+        # start every PORT without a layer, so a RECT never borrows the one of the port before
+        current_layer = None
+        for statement in _lef_statements(port):
+            if statement[0] == "LAYER":
+                if len(statement) < 2:
+                    raise KitError(f"LAYER of pin {pin} in {where} names no layer")
+                current_layer = statement[1]
+            elif statement[0] in ("POLYGON", "PATH", "VIA"):
+                raise KitError(f"pin {pin} in {where} has a {statement[0]}, only RECT shapes are read")
+            elif statement[0] == "RECT":
+                if current_layer is None:
+                    raise KitError(f"RECT of pin {pin} in {where} comes before any LAYER")
+                if len(statement) != 5:
+                    raise KitError(f"RECT of pin {pin} in {where} does not hold four numbers: "
+                                   f"{' '.join(statement)}")
+                x0, y0, x1, y1 = _lef_numbers(statement, (1, 2, 3, 4), f"RECT of pin {pin}", where)
+                rects.append((current_layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    return rects
+
+
+@lru_cache(maxsize=None)
+def _io_geometry(path: str, reference: str) -> IoGeometry:
+    text = _lef_text(path)
+    macro = _lef_block(text, "MACRO", reference, path)
+    where = f"MACRO {reference} of {path}"
+
+    # take the site named by the reference cell
+    sites = [s[1] for s in _lef_statements(macro) if s[:1] == ["SITE"] and len(s) == 2]
+    if len(sites) != 1:
+        raise KitError(f"MACRO {reference} in {path} names no single SITE")
+    _, site_height = _lef_size(_lef_block(text, "SITE", sites[0], path), f"SITE {sites[0]}", path)
+
+    # match the cell height to the site
+    pitch, height = _macro_size(path, reference)
+    if height != site_height:
+        raise KitError(f"MACRO {reference} in {path} is {height} high, "
+                       f"but its SITE {sites[0]} is {site_height} high")
+
+    # collect the power strips and the pad
+    strips, pad, supplies = [], None, 0
+    for pin in re.findall(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*$", macro, re.M):
+        header, *ports = re.split(r"^[ \t]*PORT[ \t]*$", _lef_block(macro, "PIN", pin, where), flags=re.M)
+        rects = _lef_rects(ports, pin, where)
+        supply = any(s in (["USE", "POWER"], ["USE", "GROUND"]) for s in _lef_statements(header))
+        if (supply or pin == "pad") and not rects:
+            raise KitError(f"pin {pin} in {where} has no RECT")
+        if pin == "pad":
+            pad = tuple(rects)
+        if supply:
+            supplies += 1
+            for layer_name, x0, y0, x1, y1 in rects:
+                if (x0, x1) != (0, pitch):
+                    raise KitError(f"{layer_name} RECT of pin {pin} in {where} spans x {x0}..{x1}, "
+                                   f"not the cell width 0..{pitch}")
+                strips.append(RailStrip(pin.upper(), layer_name, y0, y1))
+    if not supplies:
+        raise KitError(f"{where} has no pin with USE POWER or USE GROUND")
+    if pad is None:
+        raise KitError(f"PIN pad is missing in {where}")
+
+    return IoGeometry(site=sites[0], pitch=pitch, height=height,
+                      strips=tuple(sorted(strips, key=lambda s: (s.net, s.layer, s.y0))), pad=pad)
+
+
+def io_geometry(kit: str = DEFAULT_KIT, reference: str = IO_REFERENCE, lef_path=None) -> IoGeometry:
+    return _io_geometry(_kit_file(kit, lef_path, IO_LEF), reference)
+
+
+def io_pin(cell: str, pin: str, kit: str = DEFAULT_KIT, lef_path=None) -> tuple[tuple[str, float, float, float, float], ...]:
+    """RECTs of one pin of a kit I/O cell, as (layer, x0, y0, x1, y1), read from the kit's I/O LEF."""
+    path = _kit_file(kit, lef_path, IO_LEF)
+    macro = _lef_block(_lef_text(path), "MACRO", cell, path)
+    where = f"MACRO {cell} of {path}"
+    _, *ports = re.split(r"^[ \t]*PORT[ \t]*$", _lef_block(macro, "PIN", pin, where), flags=re.M)
+    rects = _lef_rects(ports, pin, where)
+    if not rects:
+        raise KitError(f"pin {pin} in {where} has no RECT")
+    return tuple(rects)
+
+
+def _edge_strips(cell, width: float, sources: dict, path: str) -> tuple[EdgeStrip, ...]:
+    where, layout = f"cell {cell.name} of {path}", cell.layout()
+    right = round(width / layout.dbu)
+
+    def um(value) -> float:
+        return float(Decimal(round(value)) * Decimal(str(layout.dbu)))
+
+    strips = []
+    for name, source in sources.items():
+        index = layout.find_layer(*source)
+        region = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        if region.is_empty():
+            raise KitError(f"{where} has no {name} ({source[0]}/{source[1]}) shapes")
+        extent = region.bbox()
+
+        # cut each side one unit inside the edge, so a shape that ends on the edge leaves a sliver
+        left_cut = region & db.Region(db.Box(min(extent.left, 0) - 1, extent.bottom, 1, extent.top))
+        right_cut = region & db.Region(db.Box(right - 1, extent.bottom, max(extent.right, right) + 1, extent.top))
+        pieces = sorted((box.bottom, box.top, -box.left)
+                        for box in (polygon.bbox() for polygon in left_cut.merged().each()))
+        mirrored = sorted((box.bottom, box.top, box.right - right)
+                          for box in (polygon.bbox() for polygon in right_cut.merged().each()))
+        if not pieces:
+            raise KitError(f"{where} has no {name} on its left edge")
+        if pieces != mirrored:
+            raise KitError(f"{name} on the left and right edges of {where} is not mirrored")
+        strips += [EdgeStrip(name, um(y0), um(y1), um(overhang)) for y0, y1, overhang in pieces]
+    return tuple(sorted(strips, key=lambda s: (s.layer, s.y0)))
+
+
+@lru_cache(maxsize=None)
+def _io_edges(gds: str, lef: str, reference: str, sources: tuple) -> tuple[EdgeStrip, ...]:
+    pitch = _io_geometry(lef, reference).pitch
+    edges = {name: _edge_strips(_cell(gds, name), pitch if name == reference else _macro_size(lef, name)[0],
+                                dict(sources), gds)
+             for name in dict.fromkeys((reference,) + IO_CHECK_CELLS)}
+
+    # demand the same side edges from every measured cell
+    first = edges[reference]
+    for name, other in edges.items():
+        differ = sorted({strip.layer for strip in set(other) ^ set(first)})
+        if differ:
+            raise KitError(f"{name} and {reference} in {gds} differ in their {', '.join(differ)} edge strips")
+    return first
+
+
+def io_edges(kit: str = DEFAULT_KIT, reference: str = IO_REFERENCE, gds_path=None,
+             lef_path=None) -> tuple[EdgeStrip, ...]:
+    sources = tuple((name, layer(name, kit)) for name in IO_EDGE_LAYERS)
+    return _io_edges(_kit_file(kit, gds_path, IO_GDS), _kit_file(kit, lef_path, IO_LEF), reference, sources)
 
 
 # Simulation models

@@ -15,6 +15,8 @@ LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 GDS = Path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LYP = Path("libs.tech/klayout/tech/sg13g2.lyp")
 RULES = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+IO_LEF = Path("libs.ref/sg13g2_io/lef/sg13g2_io.lef")
+IO_GDS = Path("libs.ref/sg13g2_io/gds/sg13g2_io.gds")
 
 
 def kit_file(relative: Path) -> Path:
@@ -23,6 +25,11 @@ def kit_file(relative: Path) -> Path:
 
 def lef_macro(name: str) -> str:
     text = kit_file(LEF).read_text()
+    return text[text.index(f"MACRO {name}\n"):text.index(f"END {name}\n")]
+
+
+def io_macro(name: str) -> str:
+    text = kit_file(IO_LEF).read_text()
     return text[text.index(f"MACRO {name}\n"):text.index(f"END {name}\n")]
 
 
@@ -195,3 +202,156 @@ def test_simulation_files_of_a_missing_kit_fail():
         kit.stdcell_liberty("sf", 1.2, 25)
     with pytest.raises(kit.KitError, match="has no Liberty file"):
         kit.stdcell_liberty("tt", 1.3, 25)
+
+
+def test_io_geometry_matches_lef():
+    geometry = kit.io_geometry()
+
+    # read every full-width supply RECT of the 16 mA output straight from the LEF text
+    strips = set()
+    for pin, body in re.findall(r"PIN (\w+)\n(.*?)END \1\n", io_macro("sg13g2_IOPadOut16mA"), re.S):
+        if re.search(r"USE (POWER|GROUND) ;", body):
+            for port in body.split("PORT")[1:]:
+                name = re.search(r"LAYER (\w+) ;", port).group(1)
+                for y0, y1 in re.findall(r"RECT 0\.000 (\S+) 80\.000 (\S+) ;", port):
+                    strips.add(kit.RailStrip(pin.upper(), name, float(y0), float(y1)))
+    assert set(geometry.strips) == strips
+    assert len(geometry.strips) == len(strips) == 33
+
+    assert (geometry.site, geometry.pitch, geometry.height) == ("sg13g2_ioSite", 80.0, 180.0)
+    assert geometry.bands("IOVSS", "Metal3") == ((7.0, 32.5), (34.5, 60.0), (126.0, 134.0))
+    assert geometry.bands("IOVDD", "Metal3") == ((66.0, 91.5), (93.5, 119.0))
+    assert geometry.bands("VSS", "Metal3") == ((140.0, 158.0),)
+    assert geometry.bands("VSS", "Metal4") == ((162.2, 178.0),)
+    assert geometry.bands("VDD", "Metal3") == ((160.0, 178.0),)
+    assert geometry.bands("VDD", "Metal4") == ((140.0, 155.8),)
+    assert geometry.pad == tuple((name, 5.0, 0.0, 75.0, 3.0)
+                                 for name in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"))
+    with pytest.raises(kit.KitError, match="no VDD strip on Metal2"):
+        geometry.bands("VDD", "Metal2")
+
+
+def test_io_cells_of_unknown_kit_fail():
+    with pytest.raises(kit.KitError, match=re.escape(str(Path(os.environ["PDK_ROOT"]) / "nokit"))):
+        kit.io_geometry(kit="nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.io_edges(kit="nokit")
+
+
+def test_io_geometry_of_small_lef():
+    geometry = kit.io_geometry(lef_path=CASES / "io_small.lef")
+    assert geometry == kit.IoGeometry(
+        site="sg13g2_ioSite", pitch=40.0, height=120.0,
+        strips=(kit.RailStrip("IOVSS", "Metal3", 5.0, 20.0), kit.RailStrip("IOVSS", "Metal3", 50.0, 60.0),
+                kit.RailStrip("IOVSS", "Metal4", 5.0, 20.0), kit.RailStrip("VDD", "Metal3", 100.0, 110.0)),
+        pad=(("Metal2", 5.0, 0.0, 35.0, 2.0), ("Metal3", 5.0, 0.0, 35.0, 2.0)))
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("garbled_io_rect_without_layer.lef", "RECT of pin iovss .* comes before any LAYER"),
+    ("garbled_io_rect_three_values.lef", "RECT of pin vdd .* does not hold four numbers: RECT 0 100 40"),
+    ("garbled_io_short_strip.lef", "Metal3 RECT of pin vdd .* spans x 0.0..30.0, not the cell width 0..40.0"),
+    ("garbled_io_no_pad.lef", "PIN pad is missing in MACRO sg13g2_IOPadOut16mA"),
+    ("garbled_io_bad_size.lef", "SIZE of MACRO sg13g2_IOPadOut16mA .* is not 'SIZE w BY h'"),
+    ("garbled_io_no_site.lef", "MACRO sg13g2_IOPadOut16mA .* names no single SITE"),
+    ("garbled_io_site_height.lef", "is 120.0 high, but its SITE sg13g2_ioSite is 100.0 high"),
+    ("garbled_io_no_supply.lef", "has no pin with USE POWER or USE GROUND"),
+])
+def test_garbled_io_lef_names_file(case, reason):
+    path = CASES / case
+    with pytest.raises(kit.KitError, match=reason) as error:
+        kit.io_geometry(lef_path=path)
+    assert str(path) in str(error.value)
+
+
+def test_missing_io_macro_fails():
+    with pytest.raises(kit.KitError, match="MACRO sg13g2_IOPadOut8mA is missing in .*io_small.lef"):
+        kit.io_geometry(reference="sg13g2_IOPadOut8mA", lef_path=CASES / "io_small.lef")
+
+
+def test_io_edges_match_kit_gds():
+    edges = kit.io_edges()
+
+    # measure the 16 mA output directly with the layer numbers of the lyp
+    layout = db.Layout()
+    layout.read(str(kit_file(IO_GDS)))
+    cell = layout.cell("sg13g2_IOPadOut16mA")
+    dbu = layout.dbu
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layout.find_layer(*lyp_source(name)))).merged()
+
+    def measured(name):
+        return [(e.y0, e.y1, e.overhang) for e in edges if e.layer == name]
+
+    def units(name):
+        return [tuple(round(value / dbu) for value in strip) for strip in measured(name)]
+
+    # take what lies left of x=0 for the wells, and the vertical edges on x=0 for Activ and Metal1
+    for name in ("NWell.drawing", "pSD.drawing"):
+        outside = region(name) & db.Region(db.DBox(-10, 0, 0, 200).to_itype(dbu))
+        found = sorted((box.bottom, box.top, -box.left) for box in (polygon.bbox() for polygon in outside.each()))
+        assert units(name) == found
+    for name in ("Activ.drawing", "Metal1.drawing"):
+        found = sorted((min(edge.y1, edge.y2), max(edge.y1, edge.y2), 0)
+                       for edge in region(name).edges().each() if edge.x1 == edge.x2 == 0)
+        assert units(name) == found
+
+    # compare with the values measured by hand
+    assert measured("NWell.drawing") == [(5.38, 61.62, 0.62), (147.73, 149.27, 0.62), (166.23, 167.77, 0.62)]
+    assert measured("pSD.drawing") == [(64.82, 140.35, 0.18), (156.67, 157.33, 0.18)]
+    assert measured("Activ.drawing") == [(6.0, 61.0, 0.0), (65.0, 140.17, 0.0), (148.35, 148.65, 0.0),
+                                         (156.85, 157.15, 0.0), (166.85, 167.15, 0.0)]
+    assert measured("Metal1.drawing") == [(6.0, 61.0, 0.0), (65.0, 140.17, 0.0), (148.42, 148.58, 0.0),
+                                          (156.92, 157.08, 0.0), (166.92, 167.08, 0.0)]
+    assert kit.io_edges(reference="sg13g2_IOPadIn") == edges
+
+
+def write_io_gds(path: Path, cells=(kit.IO_REFERENCE,) + kit.IO_CHECK_CELLS, one_sided: str = "",
+                 taller: str = "") -> Path:
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layers = {name: layout.layer(*kit.layer(name)) for name in kit.IO_EDGE_LAYERS}
+
+    # place Metal1 in a child cell, so the edges are read through the hierarchy
+    rail = layout.create_cell("rail")
+    rail.shapes(layers["Metal1.drawing"]).insert(db.DBox(0, 10, 80, 50))
+
+    # draw made-up cells as wide as the kit's 80 um pitch
+    for name in cells:
+        cell = layout.create_cell(name)
+        top = 62 if name == taller else 60
+        cell.shapes(layers["NWell.drawing"]).insert(db.DBox(-0.62, 5, 80.62, top))
+        cell.shapes(layers["pSD.drawing"]).insert(db.DBox(-0.18, 70, 80.18, 100))
+        cell.shapes(layers["Activ.drawing"]).insert(db.DBox(0, 10, 80, 50))
+        cell.insert(db.CellInstArray(rail.cell_index(), db.Trans()))
+        if name == one_sided:
+            cell.shapes(layers["pSD.drawing"]).insert(db.DBox(-0.18, 120, 3, 125))
+    layout.write(str(path))
+    return path
+
+
+def test_io_edges_on_case_gds(tmp_path):
+    edges = kit.io_edges(gds_path=write_io_gds(tmp_path / "io.gds"))
+    assert edges == (kit.EdgeStrip("Activ.drawing", 10.0, 50.0, 0.0), kit.EdgeStrip("Metal1.drawing", 10.0, 50.0, 0.0),
+                     kit.EdgeStrip("NWell.drawing", 5.0, 60.0, 0.62), kit.EdgeStrip("pSD.drawing", 70.0, 100.0, 0.18))
+
+
+def test_io_edges_of_one_sided_piece_fail(tmp_path):
+    path = write_io_gds(tmp_path / "one_sided.gds", one_sided=kit.IO_REFERENCE)
+    with pytest.raises(kit.KitError, match="pSD.drawing on the left and right edges of cell sg13g2_IOPadOut16mA "
+                                           f"of {re.escape(str(path))} is not mirrored"):
+        kit.io_edges(gds_path=path)
+
+
+def test_io_edges_of_unequal_cells_fail(tmp_path):
+    path = write_io_gds(tmp_path / "unequal.gds", taller="sg13g2_IOPadIn")
+    with pytest.raises(kit.KitError, match="sg13g2_IOPadIn and sg13g2_IOPadOut16mA .* differ in their "
+                                           "NWell.drawing edge strips"):
+        kit.io_edges(gds_path=path)
+
+
+def test_io_edges_without_reference_fail(tmp_path):
+    path = write_io_gds(tmp_path / "no_reference.gds", cells=kit.IO_CHECK_CELLS)
+    with pytest.raises(kit.KitError, match=f"cell sg13g2_IOPadOut16mA is missing in {re.escape(str(path))}"):
+        kit.io_edges(gds_path=path)

@@ -1,4 +1,4 @@
-"""Tests of the row-cell LEF writer."""
+"""Tests of the row-cell and block LEF writers."""
 
 import os
 import re
@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from kuballast import kit
-from kuballast.views.lef import LefError, write_row_lef
+from kuballast.views.lef import LefError, write_block_lef, write_row_lef
 
 KIT_CELL = "sg13g2_nand2_1"
 KIT_DIRECTIONS = {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
@@ -16,6 +16,8 @@ TOLERANCE = 0.005
 
 # outline of the synthetic test cell, in um
 WIDTH, HEIGHT = 1.92, 3.78
+
+CASES = Path(__file__).parent / "cases" / "lef"
 
 
 def stdcell_file(*parts):
@@ -292,3 +294,317 @@ def test_rejects_unreadable_gds(site, tmp_path, name, content):
     with pytest.raises(LefError, match=f"kutest_buf: cannot read {re.escape(str(path))}: ") as error:
         write_row_lef(path, "kutest_buf", site, {"A": "INPUT", "Y": "OUTPUT"})
     print(f"rejected: {error.value}")
+
+
+BLOCK = "kutest_drv"
+BLOCK_DIRECTIONS = {"PAD": "INOUT", "PGATE": "INPUT", "NGATE": "INPUT"}
+BLOCK_SUPPLIES = {"IOVDD": "POWER", "IOVSS": "GROUND"}
+IO_CELL = "sg13g2_IOPadIn"
+
+# outline of the synthetic test block, in um
+BLOCK_WIDTH, BLOCK_HEIGHT = 20.0, 30.0
+
+# hand figures in um2: PGATE's gate is 3 um wide and 0.45 um long, NGATE's 4 by 0.45 um,
+# PAD's N+ island 2 by 3 um, the drain beyond its NWell bridge 1.75 by 4 um, and the
+# optional gate on PAD 2 by 0.45 um
+PGATE_GATE = 3 * 0.45
+NGATE_GATE = 4 * 0.45
+PAD_ISLAND = 2 * 3
+BRIDGED_DRAIN = 1.75 * 4
+PAD_GATE = 2 * 0.45
+
+# shapes of the test block by part, as layer name and box in um
+BLOCK_PARTS = {
+    "pgate device": [
+        ("ThickGateOx.drawing", 1.5, 3, 6.5, 9.5),
+        ("Activ.drawing", 2, 4, 6, 7),
+        ("GatPoly.drawing", 3.8, 3.5, 4.25, 8),
+        ("GatPoly.drawing", 3.6, 8, 4.45, 8.8),
+        ("Metal1.drawing", 3.7, 8.1, 4.35, 8.7),
+        ("Via1.drawing", 3.93, 8.31, 4.12, 8.5),
+        ("Metal2.drawing", 3.6, 3.5, 4.45, 8.8),
+    ],
+    "pgate contact": [("Cont.drawing", 3.95, 8.3, 4.11, 8.46)],
+    "ngate device": [
+        ("ThickGateOx.drawing", 8.5, 3, 14, 10),
+        ("Activ.drawing", 9, 4, 13, 8),
+        ("GatPoly.drawing", 10.8, 3.5, 11.25, 8.5),
+        ("GatPoly.drawing", 10.6, 8.5, 11.45, 9.3),
+        ("Cont.drawing", 10.95, 8.8, 11.11, 8.96),
+        ("Metal1.drawing", 10.7, 8.6, 11.35, 9.2),
+        ("Via1.drawing", 10.93, 8.8, 11.12, 8.99),
+        ("Metal2.drawing", 10.6, 8.5, 11.45, 13),
+        ("Cont.drawing", 12, 5, 12.16, 5.16),
+        ("Metal1.drawing", 11.8, 4.8, 12.4, 7.6),
+    ],
+    "bridge": [
+        ("NWell.drawing", 12.5, 3.5, 17.5, 8.5),
+        ("Activ.drawing", 15, 4.5, 17, 7.5),
+        ("Metal1.drawing", 15.5, 5, 16.5, 7),
+        ("Via1.drawing", 15.89, 5.89, 16.08, 6.08),
+        ("Metal2.drawing", 15.5, 5, 20, 7),
+    ],
+    "island contact": [("Cont.drawing", 15.9, 5.9, 16.06, 6.06)],
+    "pad stack": [
+        ("Via2.drawing", 18.5, 5.5, 18.69, 5.69),
+        ("Metal3.drawing", 18, 5, 20, 7),
+        ("Via3.drawing", 18.5, 5.5, 18.69, 5.69),
+        ("Metal4.drawing", 18, 5, 20, 7),
+        ("Via4.drawing", 18.5, 5.5, 18.69, 5.69),
+        ("Metal5.drawing", 18, 5, 20, 7),
+        ("TopVia1.drawing", 18.5, 5.5, 18.92, 5.92),
+        ("TopMetal1.drawing", 18, 5, 20, 7),
+        ("TopVia2.drawing", 18.4, 5.4, 19.3, 6.3),
+        ("TopMetal2.drawing", 17.5, 4.5, 20, 7.5),
+    ],
+    "supplies": [
+        ("Metal3.drawing", 0, 18, 20, 20),
+        ("Metal3.drawing", 0, 22, 20, 24.5),
+        ("Metal3.drawing", 0, 26, 20, 28.5),
+        ("TopMetal2.drawing", 0, 26, 20, 28.5),
+    ],
+    "obstructions": [
+        ("Metal1.drawing", 1, 14, 5, 15),
+        ("Metal2.drawing", 1, 14, 5, 15),
+        ("Metal3.drawing", 1, 12, 8, 13),
+    ],
+}
+
+# a receiver gate on PAD, reached from the island's Metal1
+PAD_GATE_PART = [
+    ("ThickGateOx.drawing", 14.5, 8.55, 18.5, 12.5),
+    ("Activ.drawing", 15, 10, 18, 12),
+    ("GatPoly.drawing", 16.3, 9.5, 16.75, 12.5),
+    ("GatPoly.drawing", 16.1, 8.6, 16.95, 9.5),
+    ("Cont.drawing", 16.45, 8.9, 16.61, 9.06),
+    ("Metal1.drawing", 16.2, 7, 16.9, 9.4),
+]
+
+# labels of the test block by place, as layer name, text and position in um
+BLOCK_LABELS = {
+    "PGATE": ("Metal2.text", "PGATE", 4, 5.5),
+    "NGATE": ("Metal2.text", "NGATE", 11, 12),
+    "PAD Metal2": ("Metal2.text", "PAD", 19.5, 6),
+    "PAD Metal3": ("Metal3.text", "PAD", 19.5, 6),
+    "PAD Metal4": ("Metal4.text", "PAD", 19.5, 6),
+    "PAD Metal5": ("Metal5.text", "PAD", 19.5, 6),
+    "PAD TopMetal1": ("TopMetal1.text", "PAD", 19.5, 6),
+    "PAD TopMetal2": ("TopMetal2.text", "PAD", 19.5, 6),
+    "IOVDD Metal3 low": ("Metal3.text", "IOVDD", 10, 19),
+    "IOVDD Metal3 high": ("Metal3.text", "IOVDD", 10, 27.25),
+    "IOVDD TopMetal2": ("TopMetal2.text", "IOVDD", 10, 27.25),
+    "IOVSS": ("Metal3.text", "IOVSS", 10, 23.25),
+}
+
+
+def build_block(path, drop=(), shapes=(), polygons=(), texts=(), outline=(0, 0)):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(BLOCK)
+
+    def add(name, *box):
+        top.shapes(layout.layer(*name)).insert(db.DBox(*box))
+
+    # draw the outline, the kept parts and the extra shapes
+    if outline is not None:
+        x, y = outline
+        add(kit.boundary_layer(), x, y, x + BLOCK_WIDTH, y + BLOCK_HEIGHT)
+    for part, pieces in BLOCK_PARTS.items():
+        if part not in drop:
+            for name, *box in pieces:
+                add(kit.layer(name), *box)
+    for name, *box in shapes:
+        add(kit.layer(name), *box)
+    for name, points in polygons:
+        top.shapes(layout.layer(*kit.layer(name))).insert(
+            db.DPolygon([db.DPoint(x, y) for x, y in points]))
+
+    # label the pins
+    labels = [label for place, label in BLOCK_LABELS.items() if place not in drop]
+    for name, string, x, y in [*labels, *texts]:
+        top.shapes(layout.layer(*kit.layer(name))).insert(db.DText(string, x, y))
+    layout.write(str(path))
+    print(f"built {path.name}" + (f" without {', '.join(sorted(drop))}" if drop else ""))
+    return path
+
+
+def block_lef(tmp_path, **build):
+    path = build_block(tmp_path / f"{BLOCK}.gds", **build)
+    return write_block_lef(path, BLOCK, BLOCK_DIRECTIONS, BLOCK_SUPPLIES)
+
+
+def read_obstructions(text, name):
+    # return the layer and rectangle of every RECT under OBS
+    lines = read_block(text.splitlines(), "MACRO", name)
+    start = [line.split() for line in lines].index(["OBS"])
+    rectangles, layer = [], None
+    for line in lines[start + 1:]:
+        words = line.replace(";", " ").split()
+        if words == ["END"]:
+            break
+        if words[0] == "LAYER":
+            layer = words[1]
+        elif words[0] == "RECT":
+            rectangles.append((layer, *(float(word) for word in words[1:5])))
+    return rectangles
+
+
+def block_figures(text, pin):
+    # return the area of each ANTENNA statement of the pin, by statement and layer
+    figures = {}
+    for line in read_pin_header(text, BLOCK, pin):
+        words = line.replace(";", " ").split()
+        if words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            figures[words[0], words[3]] = float(words[1])
+    return figures
+
+
+def test_block_matches_reviewed_lef(tmp_path):
+    path = build_block(tmp_path / f"{BLOCK}.gds")
+    text = write_block_lef(path, BLOCK, BLOCK_DIRECTIONS, BLOCK_SUPPLIES)
+    expected = (CASES / f"{BLOCK}.lef").read_text()
+    print(f"{len(text.splitlines())} lines against {CASES / f'{BLOCK}.lef'}")
+    assert text.replace(str(path), f"{BLOCK}.gds") == expected
+
+
+def test_block_header_and_pins(tmp_path):
+    text = block_lef(tmp_path)
+    macro = [line.strip() for line in read_block(text.splitlines(), "MACRO", BLOCK)]
+    size, pins = read_macro(text, BLOCK)
+    print(f"SIZE {size}, pins {sorted(pins)}")
+    assert macro[:5] == ["CLASS BLOCK ;", "ORIGIN 0 0 ;", f"FOREIGN {BLOCK} 0 0 ;",
+                         "SIZE 20 BY 30 ;", "SYMMETRY X Y R90 ;"]
+    assert not any(line.startswith(("SITE", "SHAPE")) for line in macro)
+    assert size == (BLOCK_WIDTH, BLOCK_HEIGHT)
+
+    # give the supplies their use and every labelled strip
+    for pin, use in BLOCK_SUPPLIES.items():
+        assert [line.strip() for line in read_pin_header(text, BLOCK, pin)] == [
+            "DIRECTION INOUT ;", f"USE {use} ;"]
+    assert pins["IOVDD"] == [("Metal3", 0, 18, 20, 20), ("Metal3", 0, 26, 20, 28.5),
+                             ("TopMetal2", 0, 26, 20, 28.5)]
+    assert pins["IOVSS"] == [("Metal3", 0, 22, 20, 24.5)]
+
+    # give PAD its pieces from Metal2 to TopMetal2, and the inputs their Metal2
+    assert {r[0] for r in pins["PAD"]} == {"Metal2", "Metal3", "Metal4", "Metal5",
+                                           "TopMetal1", "TopMetal2"}
+    assert ("TopMetal2", 17.5, 4.5, 20, 7.5) in pins["PAD"]
+    assert pins["PGATE"] == [("Metal2", 3.6, 3.5, 4.45, 8.8)]
+    assert pins["NGATE"] == [("Metal2", 10.6, 8.5, 11.45, 13)]
+    for pin, direction in BLOCK_DIRECTIONS.items():
+        assert read_pin_header(text, BLOCK, pin)[:2] == [f"    DIRECTION {direction} ;",
+                                                         "    USE SIGNAL ;"]
+
+
+def test_block_symmetry_matches_kit_io_cells():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root, "ihp-sg13g2", "libs.ref", "sg13g2_io", "lef", "sg13g2_io.lef")
+    assert path.is_file(), f"missing kit file {path}"
+    symmetry = [line.split(";")[0].split()[1:] for line in
+                read_block(path.read_text().splitlines(), "MACRO", IO_CELL)
+                if line.split()[:1] == ["SYMMETRY"]]
+    print(f"SYMMETRY of {IO_CELL}: {symmetry}")
+    assert symmetry == [["X", "Y", "R90"]]
+
+
+def test_block_obstructions(tmp_path):
+    text = block_lef(tmp_path)
+    obstructions = read_obstructions(text, BLOCK)
+    print(f"OBS {obstructions}")
+
+    # cover the outline on Metal1 in one RECT, and keep the unlabelled rest above
+    assert [r for r in obstructions if r[0] == "Metal1"] == [("Metal1", 0, 0, 20, 30)]
+    assert [r for r in obstructions if r[0] != "Metal1"] == [("Metal2", 1, 14, 5, 15),
+                                                            ("Metal3", 1, 12, 8, 13)]
+    assert "POLYGON" not in text
+
+
+def test_block_input_gate_area_by_hand(tmp_path):
+    text = block_lef(tmp_path)
+    for pin, expected in (("PGATE", PGATE_GATE), ("NGATE", NGATE_GATE)):
+        figures = block_figures(text, pin)
+        print(f"{pin}: written {figures}, by hand {expected:.4f} um2")
+        assert figures == {("ANTENNAGATEAREA", "Metal2"): pytest.approx(expected, abs=1e-9)}
+        assert read_pin_header(text, BLOCK, pin)[2] == "    ANTENNAMODEL OXIDE1 ;"
+
+
+def test_block_inout_stops_at_nwell_bridge(tmp_path):
+    path = build_block(tmp_path / f"{BLOCK}.gds")
+    text = write_block_lef(path, BLOCK, BLOCK_DIRECTIONS, BLOCK_SUPPLIES)
+    figures = block_figures(text, "PAD")
+
+    # check that the test's NWell does join the island and the drain diffusion
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    nwell = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("NWell.drawing"))))
+    active = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("Activ.drawing"))))
+    assert len(active.interacting(nwell)) == 2
+
+    # count the island alone, not the drain beyond the bridge
+    print(f"PAD: written {figures}, island {PAD_ISLAND} um2, "
+          f"with the bridged drain {PAD_ISLAND + BRIDGED_DRAIN} um2")
+    assert figures == {("ANTENNADIFFAREA", name): pytest.approx(PAD_ISLAND, abs=1e-9) for name in
+                       ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
+
+
+def test_block_inout_through_top_vias(tmp_path):
+    drop = {"PAD Metal2", "PAD Metal3", "PAD Metal4", "PAD Metal5", "PAD TopMetal1"}
+    text = block_lef(tmp_path, drop=drop)
+    figures = block_figures(text, "PAD")
+
+    # reach the island from TopMetal2 down through every via
+    print(f"PAD on TopMetal2 alone: written {figures}")
+    assert figures == {("ANTENNADIFFAREA", "TopMetal2"): pytest.approx(PAD_ISLAND, abs=1e-9)}
+
+
+def test_block_inout_with_gate(tmp_path):
+    text = block_lef(tmp_path, shapes=PAD_GATE_PART)
+    header = [line.strip() for line in read_pin_header(text, BLOCK, "PAD")]
+    figures = block_figures(text, "PAD")
+
+    # write the diffusion area, then the gate area under the oxide model
+    print(f"PAD with a gate: written {figures}, by hand {PAD_ISLAND} and {PAD_GATE} um2")
+    assert header[2:4] == [f"ANTENNADIFFAREA {PAD_ISLAND:g} LAYER Metal2 ;",
+                           f"ANTENNADIFFAREA {PAD_ISLAND:g} LAYER Metal3 ;"]
+    assert header[8:10] == ["ANTENNAMODEL OXIDE1 ;", f"ANTENNAGATEAREA {PAD_GATE:g} LAYER Metal2 ;"]
+    assert figures["ANTENNAGATEAREA", "TopMetal2"] == pytest.approx(PAD_GATE, abs=1e-9)
+
+
+@pytest.mark.parametrize("build, message", [
+    ({"drop": {"NGATE"}}, "no label for pin NGATE"),
+    ({"texts": [("Metal3.text", "VDD", 4, 12.5)]}, "label VDD at .* names no pin"),
+    ({"texts": [("Metal3.text", "IOVSS", 5, 27)]},
+     "labels (IOVDD and IOVSS|IOVSS and IOVDD) lie on one Metal3 region"),
+    ({"drop": {"pgate contact"}}, "input pin PGATE reaches no gate"),
+    ({"drop": {"island contact"}}, "inout pin PAD reaches no diffusion"),
+    ({"texts": [("Metal4.text", "IOVSS", 4, 12.5)]}, "label IOVSS at .* has no Metal4 under it"),
+    ({"polygons": [("Metal4.drawing", [(1, 12), (8, 12), (1, 13)])]},
+     "Metal4 near \\(1, 12\\) um is not Manhattan"),
+    ({"polygons": [("Metal1.drawing", [(1, 12), (8, 12), (1, 13)])]},
+     "Metal1 near \\(1, 12\\) um is not Manhattan"),
+    ({"outline": None}, "exactly one outline box"),
+    ({"outline": (1, 0)}, "outline box starts at \\(1, 0\\) um, not at the origin"),
+], ids=["missing_label", "label_naming_no_pin", "two_labels_on_one_polygon",
+        "input_without_gate", "inout_without_diffusion", "label_without_metal",
+        "slanted_metal4", "slanted_metal1", "no_outline", "misplaced_outline"])
+def test_block_rejects_bad_layout(tmp_path, build, message):
+    with pytest.raises(LefError, match=message) as error:
+        block_lef(tmp_path, **build)
+    print(f"rejected: {error.value}")
+    assert str(error.value).startswith(f"{BLOCK}: ")
+
+
+@pytest.mark.parametrize("directions, supplies, message", [
+    ({**BLOCK_DIRECTIONS, "PAD": "FEEDTHRU"}, BLOCK_SUPPLIES, "pin PAD has direction 'FEEDTHRU'"),
+    (BLOCK_DIRECTIONS, {**BLOCK_SUPPLIES, "IOVSS": "SIGNAL"}, "supply IOVSS has use 'SIGNAL'"),
+    ({**BLOCK_DIRECTIONS, "IOVDD": "INOUT"}, BLOCK_SUPPLIES,
+     "pin IOVDD is given both a direction and a supply use"),
+], ids=["feedthru", "supply_as_signal", "supply_with_direction"])
+def test_block_rejects_bad_pins(tmp_path, directions, supplies, message):
+    path = build_block(tmp_path / f"{BLOCK}.gds")
+    with pytest.raises(LefError, match=message) as error:
+        write_block_lef(path, BLOCK, directions, supplies)
+    print(f"rejected: {error.value}")
+    assert str(error.value).startswith(f"{BLOCK}: ")

@@ -6,6 +6,8 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, and IOVDD-level gate drivers that break before they make. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. Its own NWell LVS, extraction, Liberty and benches are still to come (Driver block kuio_drv_npbal).
+
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
 ## Requirements
@@ -34,8 +36,9 @@ make
 
 This creates the virtual environment `.venv` with the pinned packages of `pyproject.toml` and then runs these steps:
 
-1. It writes the lclayout technology file into `build/`, generates every cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Builds in different folders, under Python 3.12 or later, give byte-identical GDS files.
-2. `signoff extract signoff/kuio.toml` writes the extracted netlists, with wire and contact resistance, into `build/extracted/`.
+1. It writes the lclayout technology file into `build/`, generates every row cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Builds in different folders, under Python 3.12 or later, give byte-identical GDS files.
+   It then draws kuio_drv_npbal (`python -m kuballast.blocks.driver`) with its LEF view, and the slot join test cell, which places the driver between two kit I/O cells (`python -m kuballast.blocks.join`).
+2. `signoff extract signoff/kuio.toml` writes the extracted netlists of the row cells, with wire and contact resistance, into `build/extracted/`. The driver is left out, because Magic joins each of its drains to PAD through the bridge well.
 3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`).
 4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
 
@@ -61,7 +64,7 @@ Run the tests with:
 make check
 ```
 
-This rebuilds both cells and their views from source as `make` does, places and routes kuio_bank_core, times it at every corner (`make sta`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds every cell and its views from source as `make` does, places and routes kuio_bank_core, times it at every corner (`make sta`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -69,15 +72,16 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot join cell and the driver's schematic probe), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
 | `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
+| `models/` | the NWell ballast bridge model `kuio_nwbal.lib` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
 | `rtl/` | Verilog of the core block kuio_bank_core |
 | `tb/` | the core block's testbench and the script that runs it in Icarus Verilog |
 | `flow/bank_core/` | ORFS configuration, constraints and run script of kuio_bank_core |
 | `tests/` | pytest tests, with `cases/` for the project's own inputs |
-| `doc/` | datasheets (`doc/cells/`), the core block, design review and planned cells |
+| `doc/` | datasheets (`doc/cells/`), the core block, the driver block, design review and planned cells |
 
 `build/` holds every generated file and is not committed.
 
