@@ -15,7 +15,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract characterize verilog placements views datasheets bank_core sta tb tb_routed test signoff check clean
+.PHONY: all cells extract characterize verilog placements views datasheets bank_core sta probe tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -74,6 +74,10 @@ sta: $(VENV)/installed
 		--sdc $(BANK_CORE_RESULTS)/6_final.sdc --liberty 'lib/kuio_{corner}.lib' --work build/sta/bank_core \
 		--untimed $(BANK_CORE_UNTIMED))
 
+# simulate the driver's CDL beside the kit's IOPadOut16mA: PAD current at tt and toggle rate at ss
+probe: $(VENV)/installed
+	$(call timed,driver probe,$(PY) -m kuballast.blocks.probe)
+
 # run the core block's testbench on its RTL, then on the routed netlist
 tb:
 	$(call timed,rtl testbench,tb/run_bank_core.sh build/tb/rtl rtl/kuio_bank_core.v)
@@ -95,6 +99,7 @@ signoff:
 check: all
 	$(MAKE) --no-print-directory bank_core
 	$(MAKE) --no-print-directory sta
+	$(MAKE) --no-print-directory probe
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory tb
 	$(MAKE) --no-print-directory tb_routed

@@ -34,14 +34,14 @@ MN4 DRN4 NG IOVSS IOVSS sg13_hv_nmos w=6u l=0.45u ng=1
 MN5 DRN5 NG IOVSS IOVSS sg13_hv_nmos w=6u l=0.45u ng=1
 MN6 DRN6 NG IOVSS IOVSS sg13_hv_nmos w=6u l=0.45u ng=1
 MN7 DRN7 NG IOVSS IOVSS sg13_hv_nmos w=6u l=0.45u ng=1
-MP0 DRN0 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP1 DRN1 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP2 DRN2 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP3 DRN3 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP4 DRN4 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP5 DRN5 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP6 DRN6 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
-MP7 DRN7 PG IOVDD IOVDD sg13_hv_pmos w=12u l=0.45u ng=1
+MP0 DRN0 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP1 DRN1 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP2 DRN2 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP3 DRN3 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP4 DRN4 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP5 DRN5 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP6 DRN6 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
+MP7 DRN7 PG IOVDD IOVDD sg13_hv_pmos w=14u l=0.45u ng=1
 
 * NWell bridges, one for each NMOS finger
 RB0 DRN0 PAD IOVSS kuio_nwbal w=6u l=1u

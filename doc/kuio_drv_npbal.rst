@@ -132,7 +132,7 @@ of finger i. No metal joins two DRN nets.
    * - NMOS fingers
      - 8 of sg13_hv_nmos, 6 by 0.45 um (48 um in all)
    * - PMOS fingers
-     - 8 of sg13_hv_pmos, 12 by 0.45 um (96 um in all)
+     - 8 of sg13_hv_pmos, 14 by 0.45 um (112 um in all)
    * - Bridge
      - ``w`` 6 um (along the finger), ``l`` 1 um (the STI gap)
    * - Bridge resistance, ``rsh_nwell * l / w``
@@ -196,6 +196,57 @@ writes the join's netlist ``build/cells/kuio_drv_npbal_join.cdl`` from the
 instance lines in ``cells/kuio_drv_npbal_join.cdl``, every subcircuit they
 reach in the kit's I/O SPICE netlist, and the driver's CDL. signoff lists
 the join as a cell, so its drc checks both joins.
+
+Drive and toggle rate
+---------------------
+
+The finger widths were chosen with a schematic-level probe,
+``python -m kuballast.blocks.probe`` (``make probe``, part of ``make
+check``). It converts the hand CDL to ngspice and simulates it with the
+bridge model, in one deck with the kit's sg13g2_IOPadOut16mA from the kit's
+I/O SPICE netlist. At tt it measures the DC current at PAD with PAD held at
+the rail opposite to the one driven, and 0.4 V from the driven rail. At ss
+and tt it searches, by bisection in ten steps between 10 MHz and 2 GHz, the
+highest rate of a square wave on PGATE and NGATE (0.2 ns edges) at which PAD
+swings from at most 10 % to at least 90 % of vddio into cpad in every half
+period after the first two periods. It passes when the driver's current is
+at least the kit cell's in both directions and the ss rate meets the
+specification's row ``toggle_npbal``. In the run of ``make check`` that
+landed the driver it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (probe)
+     - kuio_drv_npbal
+     - sg13g2_IOPadOut16mA
+   * - tt sink, PAD at 3.3 V
+     - 26.03 mA
+     - 16.01 mA
+   * - tt source, PAD at 0 V
+     - 22.18 mA
+     - 15.98 mA
+   * - tt sink, PAD at 0.4 V
+     - 7.74 mA
+     - 6.70 mA
+   * - tt source, PAD at 2.9 V
+     - 5.60 mA
+     - 5.52 mA
+   * - toggle rate into 10 pF, ss
+     - 130 MHz
+     - 113 MHz
+   * - toggle rate into 10 pF, tt
+     - 203 MHz
+     - 158 MHz
+
+The driver's figures take ``rsh_nwell`` at 1000 Ohm per square (tt) and
+1500 Ohm per square (ss). The kit cell's toggle rates are taken without its
+``dantenna`` diodes (the clamp gate's and the pad's N+ diodes, under 1 % of
+cpad), because with them ngspice stops with "Timestep too small" at the
+diodes' internal node. With 12 um PMOS fingers the driver sourced 5.00 mA at
+2.9 V, below the kit's 5.52 mA, so the fingers were widened to 14 um. The
+probe is a schematic check of the sizing. The driver's benches on its own
+extraction, against the locked rows, are still to come.
 
 What signoff judges
 -------------------

@@ -122,6 +122,15 @@ def test_ngspice_error_lines_are_found():
     assert ngspice.error_lines("Note: No compatibility mode selected!\n") == []
 
 
+def test_aborted_transient_fails_though_its_measures_resolved():
+    # ngspice prints the abort without the word error, and the measures then read 0
+    text = ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node \"x1\"\n"
+            "tran simulation(s) aborted\nkuchar d0r 0\nkuchar end\n")
+    assert len(ngspice.error_lines(text)) == 2
+    with pytest.raises(ngspice.SimulationError, match="ngspice reported: doAnalyses: TRAN:  Timestep too small"):
+        ngspice.read(text, text, ["d0r"], "case")
+
+
 def test_unresolved_value_names_ngspice_error():
     text = "kuchar d0r \nkuchar end\nError: measure d0r out of interval\n"
     with pytest.raises(ngspice.SimulationError, match="'d0r' did not resolve; ngspice reported: Error: measure"):

@@ -44,7 +44,7 @@ class DriverError(Exception):
 class DriverParams:
     fingers: int = 8
     nmos_width: float = 6.0
-    pmos_width: float = 12.0
+    pmos_width: float = 14.0
     length: float = 0.45
     bridge: float = 1.0
     landing: float = 5.0

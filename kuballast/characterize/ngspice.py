@@ -74,8 +74,13 @@ def parse(text: str, names, where: str) -> dict[str, float]:
     return values
 
 
+# ngspice reports an aborted analysis without the word error, and its measures then read 0
+ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
 def error_lines(text: str) -> list[str]:
-    return [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    return [line.strip() for line in text.splitlines()
+            if line.lstrip().lower().startswith("error") or ABORTED.search(line)]
 
 
 def read(text: str, stdout: str, names, where: str) -> dict[str, float]:

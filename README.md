@@ -58,13 +58,15 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 | ss (1.08 V, 125 C) | 0.302 ns | 7.136 ns |
 | ff (1.32 V, -40 C) | 0.128 ns | 7.633 ns |
 
+`make probe` simulates the driver's hand CDL beside the kit's sg13g2_IOPadOut16mA in ngspice (`python -m kuballast.blocks.probe`). It fails unless the driver's PAD current at tt is at least the kit cell's in both directions and its toggle rate into cpad at ss meets the specification's row `toggle_npbal` (Driver block kuio_drv_npbal, section Drive and toggle rate).
+
 Run the tests with:
 
 ```
 make check
 ```
 
-This rebuilds every cell and its views from source as `make` does, places and routes kuio_bank_core, times it at every corner (`make sta`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds every cell and its views from source as `make` does, places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
