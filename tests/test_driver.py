@@ -118,37 +118,19 @@ def test_pad_pin_matches_kit_pad(built):
 def _nets(gds):
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(driver.CELL)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def make(name):
-        return l2n.make_layer(layout.layer(*kit.layer(f"{name}.drawing")), name)
-
-    activ, poly = make("Activ"), make("GatPoly")
-    diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
-    stack = [make(name) for name in ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")]
-    for region in (diffusion, poly, *stack):
-        l2n.connect(region)
-    l2n.connect(diffusion, stack[0])
-    l2n.connect(poly, stack[0])
-    for lower, upper in zip(stack, stack[1:]):
-        l2n.connect(lower, upper)
-    l2n.extract_netlist()
-    return l2n, diffusion, stack
+    return lef.conductor_nets(layout, layout.cell(driver.CELL), ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"))
 
 
 def test_drain_nets_pair_up_and_stay_apart(built):
     gds, drawn = built
-    l2n, diffusion, stack = _nets(gds)
+    l2n, layers = _nets(gds)
 
     def net_at(x, y):
-        net = l2n.probe_net(diffusion, db.Point(x, y))
+        net = l2n.probe_net(layers["diffusion"], db.Point(x, y))
         assert net is not None, f"no diffusion at ({x / 1000}, {y / 1000}) um"
         return net.cluster_id
 
-    metal2 = stack[3]
-    pad = l2n.probe_net(metal2, db.Point(40000, 1500)).cluster_id
+    pad = l2n.probe_net(layers["Metal2"], db.Point(40000, 1500)).cluster_id
     nmos = {finger: net_at(x, y) for finger, x, y in drawn.nmos_drains}
     pmos = {finger: net_at(x, y) for finger, x, y in drawn.pmos_drains}
     print(f"{len(nmos)} NMOS and {len(pmos)} PMOS drains")

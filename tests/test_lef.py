@@ -459,7 +459,7 @@ def block_figures(text, pin):
     return figures
 
 
-def test_block_matches_reviewed_lef(tmp_path):
+def test_block_matches_expected_lef(tmp_path):
     path = build_block(tmp_path / f"{BLOCK}.gds")
     text = write_block_lef(path, BLOCK, BLOCK_DIRECTIONS, BLOCK_SUPPLIES)
     expected = (CASES / f"{BLOCK}.lef").read_text()

@@ -136,8 +136,8 @@ def _pins(layout, top, cell, names, known):
     return ports, probes, obstructions
 
 
-def _antenna_areas(layout, top, probes, conductors=CONDUCTORS):
-    """Gate and diffusion area in square database units that each pin's net reaches."""
+def conductor_nets(layout, top, conductors=CONDUCTORS):
+    """Nets of diffusion, poly and the given conductors, wells left out; return the netlist and its layers."""
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def extract(name):
@@ -158,6 +158,13 @@ def _antenna_areas(layout, top, probes, conductors=CONDUCTORS):
     for lower, upper in zip(conductors, conductors[1:]):
         netlist.connect(layers[lower], layers[upper])
     netlist.extract_netlist()
+    return netlist, dict(layers, Activ=active, GatPoly=poly, diffusion=diffusion)
+
+
+def _antenna_areas(layout, top, probes, conductors=CONDUCTORS):
+    """Gate and diffusion area in square database units that each pin's net reaches."""
+    netlist, layers = conductor_nets(layout, top, conductors)
+    active, poly, diffusion = layers["Activ"], layers["GatPoly"], layers["diffusion"]
 
     # gather the shapes of every net a pin label sits on, once a net
     areas = {}
