@@ -247,3 +247,8 @@ def test_join_refuses_missing_driver(tmp_path):
 def test_join_refuses_unclosed_subcircuit(tmp_path):
     with pytest.raises(join.JoinError, match="has no .ends"):
         join.write_schematic(tmp_path / "join.cdl", CASES / "join_unclosed.cdl", CELLS / f"{driver.CELL}.cdl")
+
+
+def test_join_refuses_nested_subcircuit(tmp_path):
+    with pytest.raises(join.JoinError, match="opens inside .subckt kuio_drv_npbal_join"):
+        join.write_schematic(tmp_path / "join.cdl", CASES / "join_nested.cdl", CELLS / f"{driver.CELL}.cdl")

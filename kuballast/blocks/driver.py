@@ -278,13 +278,11 @@ class PCells:
 
     def place(self, kind: str, width: int, length: int, gates: int, x: int, y: int, mirror: bool = False) -> None:
         cell = self.device(kind, width, length, gates)
-        box = cell.bbox()
         activ = db.Region(cell.begin_shapes_rec(self.canvas.index("Activ.drawing"))).bbox()
         if mirror:
             transform = db.Trans(db.Trans.M90, x + activ.right, y - activ.bottom)
         else:
             transform = db.Trans(x - activ.left, y - activ.bottom)
-        del box
         self.canvas.cell.insert(db.CellInstArray(cell.cell_index(), transform))
 
 
@@ -293,7 +291,6 @@ class Terminal:
     net: str
     x: int
     y: int
-    layer: str
 
 
 @dataclass
@@ -409,13 +406,13 @@ class Driver:
         self.bus[net] = (bus_bottom, bus_top, x_end)
         return bus_bottom, bus_top
 
-    def strap_column(self, x0: int, x1: int, y0: int, y1: int, layer: str = "Metal1") -> None:
-        """A contacted diffusion column: contacts and Metal1 over it."""
+    def strap_column(self, x0: int, x1: int, y0: int, y1: int) -> None:
+        """Contacts over a diffusion column, inset by the Activ enclosure."""
         rules = self.rules
         self.canvas.contacts(x0 + rules["Cnt_c"], y0 + rules["Cnt_c"], x1 - rules["Cnt_c"], y1 - rules["Cnt_c"])
 
-    def via1_column(self, x: int, y0: int, y1: int, half_metal2: int = 300) -> None:
-        """Via1 column at x centre between y0 and y1, with Metal1 landing and Metal2 over it."""
+    def via1_column(self, x: int, y0: int, y1: int) -> None:
+        """Via1 column at x centre between y0 and y1, with its Metal1 landing."""
         rules = self.rules
         half = rules["V1_a"] // 2 + rules["V1_c1"]
         self.box("Metal1", x - half, y0, x + half, y1)
@@ -426,7 +423,6 @@ class Driver:
         rules, frame, params = self.rules, self.frame, self.params
         n_width, p_width = nm(params.nmos_width), nm(params.pmos_width)
         columns = self.array_columns(n_width)
-        self.columns = columns
         self.x0 = x0 = ARRAY_LEFT
         self.y_n = y_n = frame.y_nmos
         self.y_p = y_p = frame.y_pmos
@@ -588,7 +584,7 @@ class Driver:
                 else:
                     self.box("Metal1", centre - 150, y_row, centre + 150, y_row + 340)
                     self.box("Via1", centre - 95, y_row + 50, centre + 95, y_row + 240)
-                    terminals_below.append(Terminal(net, centre, y_row + 290, "Metal2"))
+                    terminals_below.append(Terminal(net, centre, y_row + 290))
 
             # gate pad, joined across both gates of a two-gate device
             top = y_row + finger
@@ -602,7 +598,7 @@ class Driver:
             self.box("Cont", centre - 80, top + 250, centre + 80, top + 410)
             self.box("Metal1", centre - 150, top + 200, centre + 150, top + 750)
             self.box("Via1", centre - 95, top + 500, centre + 95, top + 690)
-            terminals_above.append(Terminal(gate, centre, top + 450, "Metal2"))
+            terminals_above.append(Terminal(gate, centre, top + 450))
             x += span + 1000
 
         # tracks, one net each, nearest first
@@ -629,14 +625,11 @@ class Driver:
                 self.box("Metal1", min(xs) - 150, y - 150, max(xs) + 150, y + 150)
                 if net in columns:
                     self.box("Via1", columns[net] - 95, y - 95, columns[net] + 95, y + 95)
-        self.row_boxes = getattr(self, "row_boxes", [])
-        self.row_boxes.append((kind, x_start, y_row, x - 1000, y_row + tallest))
         ys = [y for values in tracks.values() for y in values]
         return {"tracks": tracks, "low": min(ys) - 150, "high": max(ys) + 150, "right": x - 1000,
                 "top": y_row + tallest}
 
     def gate_drivers(self) -> None:
-        rules = self.rules
         nets = ["PG", "NG", "net1", "net3", "PGATE", "NGATE"]
         left = self.ring_n.right + 3500
         columns = {net: left + 400 + k * 700 for k, net in enumerate(nets)}
@@ -652,9 +645,10 @@ class Driver:
             inner = db.Box(left - 100, row["low"] - 500, row["right"] + 900, row["high"] + 500)
             self.box("ThickGateOx", x_start - 600, y_row - 600, row["right"] + 600, row["top"] + 800)
             outer = self.ring(inner, "p" if kind == "n" else "n")
-            if outer.right + (400 if kind == "p" else 0) > self.frame.pitch - EDGE_CLEARANCE:
+            reach = outer.right + (400 if kind == "p" else 0)
+            if reach > self.frame.pitch - EDGE_CLEARANCE:
                 raise DriverError(f"{self.params.fingers} fingers do not fit: the gate drivers end at "
-                                  f"{(outer.right + 400) / 1000} um, past {(self.frame.pitch - EDGE_CLEARANCE) / 1000} um "
+                                  f"{reach / 1000} um, past {(self.frame.pitch - EDGE_CLEARANCE) / 1000} um "
                                   f"where the edge guards' ties begin")
             self.tie_ring(outer, "IOVSS" if kind == "n" else "IOVDD", "right")
             if kind == "p":
@@ -673,8 +667,7 @@ class Driver:
                 low = min(low, self.bus["NG"][0])
             if net == "PG":
                 low, high = min(low, self.bus["PG"][0]), max(high, self.bus["PG"][1])
-            self.box("Metal2", x - 150, low - 150 if net not in ("PGATE", "NGATE") else low - 150, x + 150,
-                     high if net in ("PGATE", "NGATE") else high + 150)
+            self.box("Metal2", x - 150, low - 150, x + 150, high if net in ("PGATE", "NGATE") else high + 150)
 
         # jog NG and PG over the guard rings onto the output gate buses
         for net in ("NG", "PG"):
@@ -682,7 +675,6 @@ class Driver:
             centre = (bottom + top) // 2 // GRID * GRID
             self.box("Metal2", x_end - 300, centre - 150, columns[net] + 150, centre + 150)
             self.box("Via1", x_end - 245, centre - 95, x_end - 55, centre + 95)
-        del rules
 
     # edges, rails and pins
 
