@@ -15,7 +15,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract characterize verilog placements views datasheets bank_core sta probe tb tb_routed test signoff check clean
+.PHONY: all cells extract characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -61,6 +61,11 @@ ROW_GDS := $(foreach cell,$(ROW_CELLS),build/gds/$(cell).gds)
 $(ROW_GDS) &:
 	$(MAKE) --no-print-directory cells
 
+BLOCK_GDS := $(foreach block,$(BLOCKS),build/gds/$(block).gds)
+
+$(BLOCK_GDS) &:
+	$(MAKE) --no-print-directory cells
+
 bank_core: $(ROW_GDS)
 	$(call timed,bank core flow,flow/bank_core/run.sh $(BANK_CORE))
 
@@ -74,9 +79,16 @@ sta: $(VENV)/installed
 		--sdc $(BANK_CORE_RESULTS)/6_final.sdc --liberty 'lib/kuio_{corner}.lib' --work build/sta/bank_core \
 		--untimed $(BANK_CORE_UNTIMED))
 
-# simulate the driver's CDL beside the kit's IOPadOut16mA: PAD current at tt and toggle rate at ss
-probe: $(VENV)/installed
+# simulate the driver's CDL and its drawn island diodes beside the kit's IOPadOut16mA:
+# PAD current at tt and toggle rate at ss
+probe: $(VENV)/installed $(BLOCK_GDS)
 	$(call timed,driver probe,$(PY) -m kuballast.blocks.probe)
+
+# hold every driver's output path to its rated current at the kit's current densities,
+# across the lines and cut arrays that its generator declares
+electromigration: $(VENV)/installed $(BLOCK_GDS)
+	$(call timed,conductor check,$(foreach block,$(BLOCKS),\
+		$(PY) -m kuballast.electromigration build/gds/$(block).gds build/gds/$(block).lines.json &&) true)
 
 # run the core block's testbench on its RTL, then on the routed netlist
 tb:
@@ -97,6 +109,7 @@ signoff:
 		tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)')
 
 check: all
+	$(MAKE) --no-print-directory electromigration
 	$(MAKE) --no-print-directory bank_core
 	$(MAKE) --no-print-directory sta
 	$(MAKE) --no-print-directory probe

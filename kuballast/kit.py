@@ -562,3 +562,204 @@ def stdcell_liberty(process: str, vdd: float, temp: float, kit: str = DEFAULT_KI
     if not path.is_file():
         raise KitError(f"the kit has no Liberty file {path}")
     return path
+
+
+# Current densities
+
+TECH_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+METAL_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+CUT_LAYERS = ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+# The kit's LEF has no current limit for Cont. The SG13G2 Process Specification,
+# section Maximum Current Densities, gives 0.3 mA per contact (11 years at 105 C).
+CONTACT_CURRENT_MA = 0.3
+
+
+@lru_cache(maxsize=None)
+def _current_densities(path: str) -> dict[str, float]:
+    text = _lef_text(path)
+    densities, seen = {}, set()
+    for name in re.findall(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*$", text, re.M):
+        if name in seen:
+            raise KitError(f"LAYER {name} appears twice in {path}")
+        seen.add(name)
+        for statement in _lef_statements(_lef_block(text, "LAYER", name, path)):
+            if statement[:2] != ["DCCURRENTDENSITY", "AVERAGE"]:
+                continue
+
+            # take only the single-value form, not the WIDTH or CUTAREA tables
+            try:
+                value = float(statement[2]) if len(statement) == 3 else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or value <= 0:
+                raise KitError(f"DCCURRENTDENSITY of LAYER {name} in {path} is not a positive number: "
+                               f"{' '.join(statement)}")
+            densities[name] = value
+
+    missing = [name for name in METAL_LAYERS + CUT_LAYERS if name != "Cont" and name not in densities]
+    if missing:
+        raise KitError(f"{path} has no DCCURRENTDENSITY AVERAGE for LAYER {', '.join(missing)}")
+    return densities
+
+
+def current_densities(kit: str = DEFAULT_KIT, lef_path=None) -> dict[str, float]:
+    """DC current limits of the kit: mA per um of width on metals, mA per cut on vias and contacts."""
+    # The kit writes its cut limits as mA per cut, as in the process specification,
+    # although LEF defines DCCURRENTDENSITY of a cut layer per square um.
+    densities = dict(_current_densities(_kit_file(kit, lef_path, TECH_LEF)))
+    densities["Cont"] = CONTACT_CURRENT_MA
+    return densities
+
+
+# I/O Liberty
+
+IO_LIBERTY = Path("libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib")
+
+
+@lru_cache(maxsize=None)
+def _liberty(path: str) -> tuple[str, dict[int, int]]:
+    raw = _read_text(path)
+
+    def line(position: int) -> int:
+        return raw.count("\n", 0, position) + 1
+
+    # Blank comments and line continuations in place, so offsets keep their line numbers,
+    # and blank braces and semicolons inside strings, so every brace left is a group's.
+    pieces, closes, opens = [], {}, []
+    last = 0
+    for match in re.finditer(r'"(?:[^"\\\n]|\\.)*"|/\*.*?\*/|\\\n|[{}]', raw, re.S):
+        token = match.group()
+        if token.startswith("/*") or token == "\\\n":
+            pieces += [raw[last:match.start()], re.sub(r"[^\n]", " ", token)]
+            last = match.end()
+        elif token.startswith('"'):
+            pieces += [raw[last:match.start()], re.sub(r"[{};]", " ", token)]
+            last = match.end()
+        elif token == "{":
+            opens.append(match.start())
+        elif token == "}":
+            if not opens:
+                raise KitError(f"{path} has an unmatched '}}' on line {line(match.start())}")
+            closes[opens.pop()] = match.start()
+    if opens:
+        raise KitError(f"{path} has an unclosed '{{' from line {line(opens[-1])}")
+    pieces.append(raw[last:])
+    return "".join(pieces), closes
+
+
+def _liberty_groups(text: str, closes: dict, start: int, end: int) -> list[tuple[str, str, int, int]]:
+    groups, position = [], start
+    while True:
+        brace = text.find("{", position, end)
+        if brace < 0:
+            return groups
+
+        # read the header back to the end of the statement before it
+        head_start = max(text.rfind(mark, position, brace) for mark in ";}{") + 1
+        head_start = max(head_start, position)
+        match = re.fullmatch(r'\s*(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*', text[head_start:brace])
+        if match:
+            groups.append((match.group(1), match.group(2), brace + 1, closes[brace]))
+        position = closes[brace] + 1
+
+
+def _liberty_attributes(text: str, closes: dict, start: int, end: int) -> dict[str, str]:
+    # cut the nested groups out, keeping the simple attributes of this level
+    kept, position = [], start
+    for *_, body_start, body_end in _liberty_groups(text, closes, start, end):
+        kept.append(text[position:body_start - 1])
+        position = body_end + 1
+    kept.append(text[position:end])
+    attributes = {}
+    for statement in ";".join(kept).split(";"):
+        name, colon, value = statement.partition(":")
+        if colon and re.fullmatch(r"\s*\w+\s*", name):
+            attributes[name.strip()] = value.strip().strip('"')
+    return attributes
+
+
+@lru_cache(maxsize=None)
+def _drive_current(path: str, cell: str, pin: str) -> float:
+    text, closes = _liberty(path)
+    libraries = [g for g in _liberty_groups(text, closes, 0, len(text)) if g[0] == "library"]
+    if len(libraries) != 1:
+        raise KitError(f"{path} holds {len(libraries)} library groups, expected exactly one")
+    _, _, start, end = libraries[0]
+
+    # find the one cell and its one pin
+    cells = [g for g in _liberty_groups(text, closes, start, end) if g[:2] == ("cell", cell)]
+    if len(cells) != 1:
+        raise KitError(f"cell {cell} is missing in {path}" if not cells
+                       else f"cell {cell} appears {len(cells)} times in {path}")
+    _, _, start, end = cells[0]
+    pins = [g for g in _liberty_groups(text, closes, start, end) if g[:2] == ("pin", pin)]
+    if len(pins) != 1:
+        raise KitError(f"pin {pin} of cell {cell} is missing in {path}" if not pins
+                       else f"pin {pin} of cell {cell} appears {len(pins)} times in {path}")
+    _, _, start, end = pins[0]
+
+    value = _liberty_attributes(text, closes, start, end).get("drive_current")
+    if value is None:
+        raise KitError(f"pin {pin} of cell {cell} in {path} has no drive_current")
+    try:
+        current = float(value)
+    except ValueError:
+        current = math.nan
+    if not math.isfinite(current) or current <= 0:
+        raise KitError(f"drive_current of pin {pin} of cell {cell} in {path} is not a positive number: {value}")
+    return current
+
+
+def drive_current(cell: str, pin: str = "pad", kit: str = DEFAULT_KIT, lib_path=None) -> float:
+    """Rated drive current in mA of an output pin of a kit I/O cell."""
+    # The library's current_unit is 1uA, yet the kit gives drive_current as the mA
+    # figure of the cell's name (16 for sg13g2_IOPadOut16mA), so it is read as mA.
+    return _drive_current(_kit_file(kit, lib_path, IO_LIBERTY), cell, pin)
+
+
+# Pad diodes
+
+DIODE_CELLS = ("sg13g2_DCPDiode", "sg13g2_DCNDiode")
+
+
+@dataclass(frozen=True)
+class Junction:
+    stripes: tuple[tuple[float, float, float, float], ...]
+    area: float
+    perimeter: float
+    width: float
+
+
+@lru_cache(maxsize=None)
+def _diode_junction(path: str, cell_name: str, active: tuple, marker: tuple) -> Junction:
+    cell = _cell(path, cell_name)
+    layout = cell.layout()
+
+    def region(source) -> db.Region:
+        index = layout.find_layer(*source)
+        return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+
+    def um(value) -> float:
+        return float(Decimal(round(value)) * Decimal(str(layout.dbu)))
+
+    # take the diffusion under the diode marker
+    junction = (region(active) & region(marker)).merged()
+    polygons = sorted(junction.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    if not polygons:
+        raise KitError(f"cell {cell_name} in {path} has no Activ ({active[0]}/{active[1]}) "
+                       f"under its diode marker ({marker[0]}/{marker[1]})")
+    if not all(polygon.is_box() for polygon in polygons):
+        raise KitError(f"a junction stripe of cell {cell_name} in {path} is not a rectangle")
+
+    boxes = [polygon.bbox() for polygon in polygons]
+    return Junction(stripes=tuple((um(b.left), um(b.bottom), um(b.right), um(b.top)) for b in boxes),
+                    area=float(sum(Decimal(b.area()) for b in boxes) * Decimal(str(layout.dbu)) ** 2),
+                    perimeter=um(sum(b.perimeter() for b in boxes)),
+                    width=um(min(min(b.width(), b.height()) for b in boxes)))
+
+
+def diode_junction(cell: str, kit: str = DEFAULT_KIT, gds_path=None) -> Junction:
+    """Junction stripes of a kit pad diode: the Activ under Recog.diode, in um."""
+    return _diode_junction(_kit_file(kit, gds_path, IO_GDS), cell,
+                           layer("Activ.drawing", kit), layer("Recog.diode", kit))

@@ -355,3 +355,169 @@ def test_io_edges_without_reference_fail(tmp_path):
     path = write_io_gds(tmp_path / "no_reference.gds", cells=kit.IO_CHECK_CELLS)
     with pytest.raises(kit.KitError, match=f"cell sg13g2_IOPadOut16mA is missing in {re.escape(str(path))}"):
         kit.io_edges(gds_path=path)
+
+
+# current limits, drive currents and pad diodes
+
+TECH_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+IO_LIBERTY = Path("libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib")
+
+
+def test_current_densities_match_tech_lef():
+    densities = kit.current_densities()
+
+    # read every layer's DC limit straight from the LEF text
+    found = {}
+    for name, body in re.findall(r"^LAYER (\w+)\n(.*?)^END \1", kit_file(TECH_LEF).read_text(), re.S | re.M):
+        match = re.search(r"^\s*DCCURRENTDENSITY AVERAGE (\S+) ;", body, re.M)
+        if match:
+            found[name] = float(match.group(1))
+    print(f"LEF limits: {found}")
+    assert {name: value for name, value in densities.items() if name != "Cont"} == found
+    assert densities["Cont"] == kit.CONTACT_CURRENT_MA == 0.3
+    assert set(kit.METAL_LAYERS + kit.CUT_LAYERS) <= set(densities)
+    assert [densities[name] for name in kit.METAL_LAYERS] == [1, 2, 2, 2, 2, 15, 16]
+    assert [densities[name] for name in kit.CUT_LAYERS] == [0.3, 0.4, 0.4, 0.4, 0.4, 1.4, 10]
+
+
+def edited_lef(tmp_path: Path, layer: str, old: str, new: str) -> Path:
+    text = kit_file(TECH_LEF).read_text()
+    start = text.index(f"\nLAYER {layer}\n")
+    stop = text.index(f"\nEND {layer}\n", start)
+    assert old in text[start:stop], f"no '{old}' in LAYER {layer}"
+    path = tmp_path / "tech.lef"
+    path.write_text(text[:start] + text[start:stop].replace(old, new) + text[stop:])
+    return path
+
+
+@pytest.mark.parametrize("layer, old, new, reason", [
+    ("Via2", "DCCURRENTDENSITY AVERAGE 0.4 ;", "", "has no DCCURRENTDENSITY AVERAGE for LAYER Via2"),
+    ("Metal4", "DCCURRENTDENSITY AVERAGE 2 ;", "", "has no DCCURRENTDENSITY AVERAGE for LAYER Metal4"),
+    ("Metal3", "AVERAGE 2 ;", "AVERAGE two ;", "DCCURRENTDENSITY of LAYER Metal3 .* is not a positive number"),
+    ("TopVia1", "AVERAGE 1.4 ;", "AVERAGE -1.4 ;", "DCCURRENTDENSITY of LAYER TopVia1 .* is not a positive number"),
+    ("Metal1", "AVERAGE 1 ;", "AVERAGE 0 ;", "DCCURRENTDENSITY of LAYER Metal1 .* is not a positive number"),
+    ("Metal5", "AVERAGE 2 ;", "AVERAGE ;", "DCCURRENTDENSITY of LAYER Metal5 .* is not a positive number"),
+])
+def test_garbled_current_densities_fail(tmp_path, layer, old, new, reason):
+    path = edited_lef(tmp_path, layer, old, new)
+    print(f"LAYER {layer}: '{old}' made '{new}'")
+    with pytest.raises(kit.KitError, match=reason) as error:
+        kit.current_densities(lef_path=path)
+    assert str(path) in str(error.value)
+
+
+def test_current_densities_of_missing_lef_fail(tmp_path):
+    path = tmp_path / "none.lef"
+    print(f"limits from {path} and from kit nokit")
+    with pytest.raises(kit.KitError, match=f"cannot read {re.escape(str(path))}"):
+        kit.current_densities(lef_path=path)
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.current_densities("nokit")
+
+
+def test_drive_currents_match_liberty():
+    text = kit_file(IO_LIBERTY).read_text()
+    for cell, rated in (("sg13g2_IOPadOut4mA", 4), ("sg13g2_IOPadOut16mA", 16), ("sg13g2_IOPadOut30mA", 30)):
+        # read the pad pin's figure straight from the Liberty text
+        body = text[text.index(f"cell ({cell})"):]
+        pin = body[body.index("pin (pad)"):]
+        written = float(re.search(r"drive_current : (\S+);", pin).group(1))
+        print(f"{cell}: {kit.drive_current(cell)} mA, Liberty says {written}")
+        assert kit.drive_current(cell) == written == rated
+    assert kit.drive_current("sg13g2_IOPadInOut30mA") == 30
+
+
+LIBERTY = """library (small) {
+  current_unit : "1uA";
+  /* a comment with { braces } and drive_current : 99; */
+  cell (out8) {
+    pg_pin (pad) { pg_type : primary_power; }
+    leakage_power () { value : 1; when : "!pad"; }
+    pin (pad) {
+      direction : "output";
+      function : "a { b";
+      timing () { related_pin : "a"; drive_current : 77; }
+      drive_current : %s;
+    }
+    pin (a) { direction : input; }
+  }
+}
+"""
+
+
+def write_liberty(tmp_path: Path, text: str) -> Path:
+    path = tmp_path / "small.lib"
+    path.write_text(text)
+    return path
+
+
+def test_drive_current_of_small_liberty(tmp_path):
+    path = write_liberty(tmp_path, LIBERTY % "8")
+    print(f"small Liberty: {kit.drive_current('out8', lib_path=path)} mA")
+    assert kit.drive_current("out8", lib_path=path) == 8
+
+
+@pytest.mark.parametrize("text, cell, pin, reason", [
+    (LIBERTY % "8", "out9", "pad", "cell out9 is missing in"),
+    (LIBERTY % "8", "out8", "y", "pin y of cell out8 is missing in"),
+    ((LIBERTY % "8").replace("pin (pad)", "pin (q)"), "out8", "pad", "pin pad of cell out8 is missing in"),
+    (LIBERTY % "8", "out8", "a", "pin a of cell out8 in .* has no drive_current"),
+    (LIBERTY % "-8", "out8", "pad", "drive_current of pin pad of cell out8 in .* is not a positive number: -8"),
+    (LIBERTY % "0", "out8", "pad", "is not a positive number: 0"),
+    (LIBERTY % "eight", "out8", "pad", "is not a positive number: eight"),
+    (LIBERTY.replace("drive_current : %s;", ""), "out8", "pad", "pin pad of cell out8 in .* has no drive_current"),
+    ((LIBERTY % "8")[:-2], "out8", "pad", "unclosed '{' from line 1"),
+    ((LIBERTY % "8") + "}\n", "out8", "pad", "unmatched '}' on line 16"),
+])
+def test_garbled_liberty_fails(tmp_path, text, cell, pin, reason):
+    path = write_liberty(tmp_path, text)
+    print(f"{cell} pin {pin}: expect '{reason}'")
+    with pytest.raises(kit.KitError, match=reason) as error:
+        kit.drive_current(cell, pin, lib_path=path)
+    assert str(path) in str(error.value)
+
+
+def test_drive_current_of_missing_files_fails(tmp_path):
+    print("drive current from a missing Liberty, an input cell and kit nokit")
+    with pytest.raises(kit.KitError, match="cannot read .*none.lib"):
+        kit.drive_current("sg13g2_IOPadOut16mA", lib_path=tmp_path / "none.lib")
+    with pytest.raises(kit.KitError, match="pin pad of cell sg13g2_IOPadIn in .* has no drive_current"):
+        kit.drive_current("sg13g2_IOPadIn")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.drive_current("sg13g2_IOPadOut16mA", kit="nokit")
+
+
+def test_diode_junctions_match_kit_gds():
+    layout = db.Layout()
+    layout.read(str(kit_file(IO_GDS)))
+    for name in kit.DIODE_CELLS:
+        junction = kit.diode_junction(name)
+
+        # measure the Activ under Recog.diode directly with the layer numbers of the lyp
+        cell = layout.cell(name)
+        active = db.Region(cell.begin_shapes_rec(layout.find_layer(*lyp_source("Activ.drawing"))))
+        marker = db.Region(cell.begin_shapes_rec(layout.find_layer(*lyp_source("Recog.diode"))))
+        stripes = sorted((box.left, box.bottom, box.right, box.top)
+                         for box in (polygon.bbox() for polygon in (active & marker).merged().each()))
+        print(f"{name}: {junction}")
+        assert [tuple(round(value * 1000) for value in stripe) for stripe in junction.stripes] == stripes
+        assert junction.stripes == ((2.64, 2.25, 30.42, 3.51), (2.64, 6.75, 30.42, 8.01))
+        assert junction.area == pytest.approx(2 * 27.78 * 1.26) and round(junction.area, 1) == 70.0
+        assert junction.perimeter == pytest.approx(116.16)
+        assert junction.width == 1.26
+
+
+def test_diode_junction_without_stripes_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sg13g2_DCNDiode")
+    cell.shapes(layout.layer(*kit.layer("Activ.drawing"))).insert(db.DBox(0, 0, 10, 2))
+    path = tmp_path / "diodes.gds"
+    layout.write(str(path))
+    print(f"a diode with no Recog.diode in {path}")
+    with pytest.raises(kit.KitError, match="cell sg13g2_DCNDiode in .* has no Activ .* under its diode marker"):
+        kit.diode_junction("sg13g2_DCNDiode", gds_path=path)
+    with pytest.raises(kit.KitError, match=f"cell sg13g2_DCPDiode is missing in {re.escape(str(path))}"):
+        kit.diode_junction("sg13g2_DCPDiode", gds_path=path)
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.diode_junction("sg13g2_DCPDiode", kit="nokit")

@@ -1,8 +1,11 @@
 # Driver sizing probe tests
 
 import math
+import re
+from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from kuballast import kit, spec
@@ -91,7 +94,8 @@ def test_wrong_kit_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     print("probing against the kit 'nokit'")
     with pytest.raises(kit.KitError, match="nokit"):
-        probe.run(CASES / "small_driver.cdl", tmp_path, spec.load(), kit_name="nokit", report=quiet)
+        probe.run(CASES / "small_driver.cdl", tmp_path / "absent.gds", tmp_path, spec.load(), kit_name="nokit",
+                  report=quiet)
 
 
 def test_kit_dantenna_lines_are_dropped():
@@ -103,6 +107,140 @@ def test_kit_dantenna_lines_are_dropped():
     assert dropped == 2
     elements = [line for line in stripped.splitlines() if not line.startswith("*")]
     assert stripped.startswith("* ") and elements == ["XDGATE gate iovdd dpantenna l=0.64um w=0.48um"]
+
+
+# P+ island diodes
+
+ISLAND_CELL = "islands"
+
+# hand count of the case below in um: the upright island and the lying one
+HAND_ISLANDS = [(2.63, 9.0, 14.0, 1.26), (6.5, 3.3, 3.0, 0.6)]
+HAND_AREA = 14.0 * 1.26 + 3.0 * 0.6
+
+
+def island_case(path, islands=True, tied=True, pad_label=True, left=2.0):
+    """An IOVDD well 20 um square with two P+ islands on PAD, a P+ diffusion off PAD and an N+ one on PAD."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(ISLAND_CELL)
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*kit.layer(name))).insert(db.DBox(x0, y0, x1, y1))
+
+    def diffusion(x0, y0, x1, y1, p_plus, net=None):
+        box("Activ.drawing", x0, y0, x1, y1)
+        if p_plus:
+            box("pSD.drawing", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+        if net is None:
+            return
+
+        # wire it up to the PAD bar below the well, the IOVDD bar above it, or a line of its own
+        box("Cont.drawing", x0 + 0.07, y0 + 0.07, x0 + 0.23, y0 + 0.23)
+        box("Metal1.drawing", x0, y0, x1, y1)
+        box("Via1.drawing", x0 + 0.05, y0 + 0.05, x0 + 0.24, y0 + 0.24)
+        bar = {"PAD": -3.0, "IOVDD": 23.0}.get(net, 26.0)
+        box("Metal2.drawing", x0, min(bar, y0), x0 + 0.3, max(bar, y0 + 0.3))
+
+    # draw the well and its IOVDD tie, or a tie outside it
+    box("NWell.drawing", 0, 0, 20, 20)
+    if tied:
+        diffusion(17, 2, 18, 18, False, "IOVDD")
+    else:
+        diffusion(22, 2, 23, 18, False, "IOVDD")
+    box("Metal2.drawing", 16.5, 23, 23.3, 24)
+    cell.shapes(layout.layer(*kit.layer("Metal2.text"))).insert(db.DText("IOVDD", db.DTrans(20, 23.5)))
+
+    # draw the islands, one upright from left to 3.26 um and one lying
+    if islands:
+        diffusion(left, 2, 3.26, 16, True, "PAD")
+        diffusion(5, 3, 8, 3.6, True, "PAD")
+
+    # add a P+ diffusion off PAD and an N+ one on PAD, both to be left out
+    diffusion(10, 2, 11, 6, True, "IOVSS")
+    diffusion(13, 2, 14, 6, False, "PAD")
+    box("Metal2.drawing", -1, -4, 15, -3)
+    if pad_label:
+        cell.shapes(layout.layer(*kit.layer("Metal2.text"))).insert(db.DText("PAD", db.DTrans(7, -3.5)))
+    layout.write(str(path))
+    return path
+
+
+def test_islands_match_hand_count(tmp_path):
+    gds = island_case(tmp_path / "islands.gds")
+    found = probe.pad_islands(gds, ISLAND_CELL)
+    print("\n".join(str(island) for island in found))
+    assert [(island.x, island.y, island.w, island.l) for island in found] == [
+        pytest.approx(hand, abs=1e-6) for hand in HAND_ISLANDS]
+
+
+def test_island_on_well_edge_is_kept(tmp_path):
+    gds = island_case(tmp_path / "edge.gds", left=0.0)
+    found = probe.pad_islands(gds, ISLAND_CELL)
+    print(f"upright island from the well's edge: {found[0]}")
+    assert (found[0].x, found[0].w, found[0].l) == (pytest.approx(1.63), pytest.approx(14.0), pytest.approx(3.26))
+
+
+@pytest.mark.parametrize("case, message", [
+    (dict(islands=False), "has no P\\+ island on PAD"),
+    (dict(tied=False), "no N\\+ diffusion ties to IOVDD"),
+    (dict(pad_label=False), "has no PAD label"),
+    (dict(left=-0.005), "outside an NWell or across a well edge"),
+], ids=["no_islands", "untied_well", "no_pad_label", "island_past_well"])
+def test_island_case_fails(tmp_path, case, message):
+    gds = island_case(tmp_path / "bad.gds", **case)
+    print(f"reading the islands of a case with {case}")
+    with pytest.raises(probe.ProbeError, match=message):
+        probe.pad_islands(gds, ISLAND_CELL)
+
+
+def test_missing_or_garbled_gds_fails(tmp_path, monkeypatch, capsys):
+    print("reading islands from a missing, a garbled and a foreign GDS")
+    with pytest.raises(probe.ProbeError, match="no such GDS"):
+        probe.pad_islands(tmp_path / "absent.gds", ISLAND_CELL)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout\n" * 8)
+    with pytest.raises(probe.ProbeError, match="cannot read the GDS"):
+        probe.pad_islands(garbled, ISLAND_CELL)
+    with pytest.raises(probe.ProbeError, match="holds no cell small_driver"):
+        probe.pad_islands(island_case(tmp_path / "islands.gds"), "small_driver")
+
+    # the command says FAIL and exits nonzero
+    monkeypatch.chdir(ROOT)
+    status = probe.main(["--cdl", str(CASES / "small_driver.cdl"), "--gds", str(tmp_path / "absent.gds"),
+                         "--work", str(tmp_path / "work")])
+    output = capsys.readouterr().out
+    assert status == 1
+    assert output.splitlines()[-1].startswith("probe: FAIL") and "absent.gds: no such GDS" in output
+
+
+def test_island_diodes_in_deck_match_hand_sum(tmp_path):
+    gds = island_case(tmp_path / "islands.gds")
+    netlist = tmp_path / "small_driver.spice"
+    cell = probe.convert_file(CASES / "small_driver.cdl", netlist, BRIDGES)
+    islands = probe.pad_islands(gds, ISLAND_CELL)
+    driver = probe.block_driver(cell, decks.subckt_ports(netlist, cell))
+    note = f"with {probe.island_note(islands, gds)}"
+    probe.add_islands(netlist, cell, "PAD", "IOVDD", islands, note)
+    driver = replace(driver, note=note)
+    setup = bench(netlist, ROOT / probe.BRIDGE_LIBRARY)
+    deck, names = probe.current_deck([driver], CORNER, setup)
+
+    # check the deck's count and area, and one diode an island with its long side as w
+    print(note)
+    assert f"* small_driver with 2 dpantenna P+ island diodes from PAD to IOVDD, {HAND_AREA:.4g} um2 in all" in deck
+    text = netlist.read_text()
+    diodes = re.findall(r"^XDISLAND\d+ PAD IOVDD dpantenna w=(\S+)u l=(\S+)u$", text, re.MULTILINE)
+    sizes = sorted((float(w), float(l)) for w, l in diodes)
+    print(f"diodes {sizes}, area {sum(w * l for w, l in sizes):g} um2, by hand {HAND_AREA:g} um2")
+    assert sizes == [(3.0, 0.6), (14.0, 1.26)]
+    assert sum(w * l for w, l in sizes) == pytest.approx(HAND_AREA, rel=1e-6)
+    assert text.index("XDISLAND0") < text.index(".ends small_driver")
+
+    # run the deck, so that ngspice has read every diode line
+    values = probe.simulate(ngspice.Run("islands", tmp_path / "run", deck, decks.spiceinit(setup.models),
+                                        names)).values
+    print(f"currents with the diodes {values}")
+    assert values["i_d0p0"] > 0 and values["i_d0p1"] > 0
 
 
 # PAD currents

@@ -10,6 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from kuballast import kit
+from kuballast import electromigration as em
+from kuballast.blocks import slot
 
 CELL = "kuio_drv_npbal"
 MARKER = "kuio_nwbal"
@@ -24,7 +26,7 @@ GRID = 5
 NMOS_ABOVE_STRIP = 9000
 PMOS_ABOVE_STRIP = 4000
 RING_ABOVE_FINGER = 2000
-ARRAY_LEFT = 18000
+ARRAY_LEFT = 15000
 VIA_INSET = 100
 
 # the gate drivers' NMOS row above the upper IOVSS strip's bottom, and their
@@ -34,6 +36,14 @@ DRIVER_PMOS_ABOVE_STRIP = 6000
 
 # room that each side's guard ties need, from the edge inwards
 EDGE_CLEARANCE = 4100
+
+# the kit cells whose rated current and pad diode the driver matches
+RATED_CELL = "sg13g2_IOPadOut16mA"
+DIODE_CELL = "sg13g2_DCPDiode"
+
+# the N+ ring around each P+ island: its contacted Activ width, and the
+# room above the PMOS fingers that it takes from the PG gate bus
+ISLAND_RING = 400
 
 
 class DriverError(Exception):
@@ -48,6 +58,10 @@ class DriverParams:
     length: float = 0.45
     bridge: float = 1.0
     landing: float = 5.0
+    # rated DC current in mA and island width in um; None takes the kit's
+    # output cell's drive current and its pad diode's stripe
+    current: float | None = None
+    island: float | None = None
 
 
 # gate drivers: name, kind, total width, gate count, source, gate, drain
@@ -102,6 +116,25 @@ class Frame:
     iovss_high: tuple
     iovdd_low: tuple
     iovdd_high: tuple
+    current: float
+    island: int
+
+
+def island_ring_space(rules) -> int:
+    """Gap between a P+ island and its N+ ring: the pSD edge lies between them."""
+    return rules["pSD_c"] + rules["pSD_d"]
+
+
+def pmos_bus_raise(rules) -> int:
+    """How far the PG bus must rise above the PMOS fingers to clear the island rings."""
+    # the bus and the ring's side run parallel for microns, so M1.e's spacing applies
+    ring_top = island_ring_space(rules) + ISLAND_RING
+    return max(0, ring_top + rules["M1_e"] - (rules["M1_e"] + 20))
+
+
+def pmos_oxide_below(rules) -> int:
+    """Thick oxide below the PMOS fingers, enough to enclose the island rings."""
+    return max(1000, island_ring_space(rules) + ISLAND_RING + rules["TGO_a"])
 
 
 def frame(params: DriverParams, kit_name: str = kit.DEFAULT_KIT) -> Frame:
@@ -118,6 +151,16 @@ def frame(params: DriverParams, kit_name: str = kit.DEFAULT_KIT) -> Frame:
     if nm(params.bridge) < rules["Act_b"]:
         raise DriverError(f"bridge {params.bridge} um is below the kit's Activ spacing "
                           f"{rules['Act_b'] / 1000} um")
+
+    # rate the driver like the kit's output cell, and match its pad diode's stripe
+    current = kit.drive_current(RATED_CELL, kit=kit_name) if params.current is None else params.current
+    if not current > 0:
+        raise DriverError(f"rated current {current} mA must be positive")
+    stripe = nm(kit.diode_junction(DIODE_CELL, kit=kit_name).width)
+    island = stripe if params.island is None else nm(params.island)
+    if island < stripe:
+        raise DriverError(f"island {params.island} um is narrower than the {stripe / 1000} um stripe "
+                          f"of the kit's {DIODE_CELL}")
 
     iovss = geometry.bands("IOVSS", "Metal3")
     iovdd = geometry.bands("IOVDD", "Metal3")
@@ -153,7 +196,8 @@ def frame(params: DriverParams, kit_name: str = kit.DEFAULT_KIT) -> Frame:
     y_nmos, y_pmos = nm(iovss[0][0]) + NMOS_ABOVE_STRIP, nm(iovdd[0][0]) + PMOS_ABOVE_STRIP
     least = rules["V1_a"] + 2 * rules["V1_c1"] + 2 * VIA_INSET
     for name, width, bottom, top in (("nmos_width", params.nmos_width, y_nmos, nm(iovss[0][1])),
-                                     ("pmos_width", params.pmos_width, y_pmos, nm(iovdd[0][1]))):
+                                     ("pmos_width", params.pmos_width, y_pmos,
+                                      nm(iovdd[0][1]) - pmos_bus_raise(rules))):
         greatest = top - bottom - RING_ABOVE_FINGER
         if not least <= nm(width) <= greatest:
             raise DriverError(f"{name} {width} um lies outside {least / 1000}..{greatest / 1000} um: a "
@@ -168,7 +212,8 @@ def frame(params: DriverParams, kit_name: str = kit.DEFAULT_KIT) -> Frame:
                  pad=tuple((layer, nm(x0), nm(y0), nm(x1), nm(y1)) for layer, x0, y0, x1, y1 in geometry.pad),
                  strips=strips, edges=kit.io_edges(kit_name),
                  iovss_low=(nm(iovss[0][0]), nm(iovss[0][1])), iovss_high=(nm(iovss[1][0]), nm(iovss[1][1])),
-                 iovdd_low=(nm(iovdd[0][0]), nm(iovdd[0][1])), iovdd_high=(nm(iovdd[1][0]), nm(iovdd[1][1])))
+                 iovdd_low=(nm(iovdd[0][0]), nm(iovdd[0][1])), iovdd_high=(nm(iovdd[1][0]), nm(iovdd[1][1])),
+                 current=current, island=island)
 
 
 class Canvas:
@@ -293,6 +338,19 @@ class Terminal:
     y: int
 
 
+@dataclass(frozen=True)
+class Island:
+    kind: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def centre(self) -> tuple[int, int]:
+        return (self.x0 + self.x1) // 2 // GRID * GRID, (self.y0 + self.y1) // 2 // GRID * GRID
+
+
 @dataclass
 class Drawn:
     """Where the generator put what the tests and views need."""
@@ -301,8 +359,19 @@ class Drawn:
     nmos_drains: list = field(default_factory=list)
     pmos_drains: list = field(default_factory=list)
     islands: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
     bridges: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    lines: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
+
+    def declarations(self) -> em.Declarations:
+        """The output path's lines and cut arrays with their currents, for the conductor check."""
+        return em.Declarations(cell=CELL, pins=("PAD",), lines=tuple(self.lines), cuts=tuple(self.cuts))
+
+
+def end(layer: str, x: int, y: int) -> em.End:
+    return em.End(layer, x / 1000, y / 1000)
 
 
 class Driver:
@@ -316,9 +385,37 @@ class Driver:
         self.length = nm(params.length)
         self.tap = 2 * self.rules["Cnt_c"] + self.rules["Cnt_a"] + 40
         self.bus = {}
+        self.density = kit.current_densities(kit_name)
+
+        # the rated current and each finger's share of it
+        self.current = self.frame.current
+        self.share = self.current / params.fingers
 
     def box(self, *args):
         return self.canvas.box(*args)
+
+    # sizing from the rated current
+
+    def need(self, current: float, layer: str) -> int:
+        """Cuts of a contact or via layer that carry `current` mA."""
+        return math.ceil(current / self.density[layer] - 1e-9)
+
+    def width(self, current: float, layer: str) -> int:
+        """Metal width in nm that carries `current` mA, rounded up to twice the grid."""
+        return int(math.ceil(current / self.density[layer] * 1000 / (2 * GRID) - 1e-9)) * 2 * GRID
+
+    def require(self, what: str, have: int, need: int, unit: str) -> None:
+        if have < need:
+            raise DriverError(f"the outline cannot carry {self.current:g} mA: {what} holds {have} {unit}, "
+                              f"{need} needed")
+
+    def line(self, name: str, net: str, current: float, x0: int, y0: int, x1: int, y1: int, ends) -> None:
+        self.drawn.lines.append(em.Line(name, net, current, x0 / 1000, y0 / 1000, x1 / 1000, y1 / 1000, tuple(ends)))
+
+    def cut_array(self, name: str, net: str, current: float, layer: str, area: db.Box, ends, have: int) -> None:
+        self.require(name, have, self.need(current, layer), f"{layer} cuts")
+        self.drawn.cuts.append(em.CutArray(name, net, current, layer, area.left / 1000, area.bottom / 1000,
+                                           area.right / 1000, area.top / 1000, tuple(ends)))
 
     # output finger arrays
 
@@ -333,14 +430,22 @@ class Driver:
         return sorted((box.bbox().moved(-activ.left, -activ.bottom) for box in region.each()),
                       key=lambda box: box.left)
 
+    def column_contacts(self, kind: str, width: int) -> int:
+        """Contacts that the kit's PCell puts on one source or drain column of a finger."""
+        cell = self.pcells.device(kind, width, self.length, 1)
+        activ = self.activ(kind, width, 1)
+        diffusion = self.poly(kind, width, 1)[0].left
+        contacts = db.Region(cell.begin_shapes_rec(self.canvas.index("Cont.drawing")))
+        return sum(1 for c in contacts.each() if c.bbox().right <= activ.left + diffusion)
+
     def array_columns(self, width: int) -> dict:
         """x of every drawn part of an output finger array, left end at 0."""
-        rules, tap, bridge = self.rules, self.tap, nm(self.params.bridge)
+        rules, tap, bridge, island = self.rules, self.tap, nm(self.params.bridge), self.frame.island
         single = self.activ("n", width, 1).width()
         double = self.activ("n", width, 2).width()
         diffusion = self.poly("n", width, 1)[0].left
         gap, enclosure = rules["NW_d1"], rules["NW_e1"]
-        well = 2 * enclosure + 3 * tap + 2 * bridge
+        well = 2 * enclosure + 2 * tap + 2 * bridge + island
         pairs = self.params.fingers // 2
 
         devices, wells, drains, gates, x = [], [], {}, [], 0
@@ -368,9 +473,10 @@ class Driver:
             if k < pairs:
                 left = x + gap
                 taps = ((left + enclosure, left + enclosure + tap),
-                        (left + enclosure + 2 * tap + 2 * bridge, left + enclosure + 3 * tap + 2 * bridge))
-                island = (left + enclosure + tap + bridge, left + enclosure + 2 * tap + bridge)
-                wells.append({"well": (left, left + well), "taps": taps, "island": island})
+                        (left + well - enclosure - tap, left + well - enclosure))
+                island_left = left + enclosure + tap + bridge
+                wells.append({"well": (left, left + well), "taps": taps,
+                              "island": (island_left, island_left + island)})
                 x += gap + well + gap
         return {"devices": devices, "wells": wells, "drains": drains, "gates": gates, "right": x,
                 "diffusion": diffusion}
@@ -387,10 +493,10 @@ class Driver:
         for x, gates, mirrored, _ in columns["devices"]:
             self.pcells.place(kind, width, self.length, gates, x0 + x, y0, mirrored)
 
-    def gate_contacts(self, gates, x0: int, top: int, net: str, x_end: int) -> tuple[int, int]:
+    def gate_contacts(self, gates, x0: int, top: int, net: str, x_end: int, rise: int = 0) -> tuple[int, int]:
         """Poly pads and contacts over the gates' top ends, joined by a Metal1 bus; return the bus's y span."""
         rules = self.rules
-        bus_bottom = top + rules["M1_e"] + 20
+        bus_bottom = top + rules["M1_e"] + 20 + rise
         contact_bottom = bus_bottom + 10
         contact_top = contact_bottom + rules["Cnt_a"]
         pad_top = contact_top + rules["Cnt_d"]
@@ -406,60 +512,98 @@ class Driver:
         self.bus[net] = (bus_bottom, bus_top, x_end)
         return bus_bottom, bus_top
 
-    def strap_column(self, x0: int, x1: int, y0: int, y1: int) -> None:
-        """Contacts over a diffusion column, inset by the Activ enclosure."""
+    def strap_column(self, x0: int, x1: int, y0: int, y1: int) -> int:
+        """Contacts over a diffusion column, inset by the Activ enclosure; return their count."""
         rules = self.rules
-        self.canvas.contacts(x0 + rules["Cnt_c"], y0 + rules["Cnt_c"], x1 - rules["Cnt_c"], y1 - rules["Cnt_c"])
+        return self.canvas.contacts(x0 + rules["Cnt_c"], y0 + rules["Cnt_c"], x1 - rules["Cnt_c"], y1 - rules["Cnt_c"])
 
-    def via1_column(self, x: int, y0: int, y1: int) -> None:
-        """Via1 column at x centre between y0 and y1, with its Metal1 landing."""
+    def via1_column(self, x: int, y0: int, y1: int) -> int:
+        """Via1 column at x centre between y0 and y1, with its Metal1 landing; return the via count."""
         rules = self.rules
         half = rules["V1_a"] // 2 + rules["V1_c1"]
         self.box("Metal1", x - half, y0, x + half, y1)
-        self.canvas.vias("Via1", x - rules["V1_a"] // 2, y0 + rules["V1_c1"], x + rules["V1_a"] // 2 + 5,
-                         y1 - rules["V1_c1"])
+        return self.canvas.vias("Via1", x - rules["V1_a"] // 2, y0 + rules["V1_c1"], x + rules["V1_a"] // 2 + 5,
+                                y1 - rules["V1_c1"])
+
+    def island_vias(self, box: db.Box) -> int:
+        """Metal1 over an island and Via1 across it; return the via count."""
+        rules = self.rules
+        self.box("Metal1", box.left + 20, box.bottom, box.right - 20, box.top)
+        inset = rules["V1_c1"]
+        return self.canvas.vias("Via1", box.left + 20 + inset, box.bottom + VIA_INSET + inset,
+                                box.right - 20 - inset, box.top - VIA_INSET - inset)
 
     def output_arrays(self) -> None:
         rules, frame, params = self.rules, self.frame, self.params
         n_width, p_width = nm(params.nmos_width), nm(params.pmos_width)
         columns = self.array_columns(n_width)
+        self.columns = columns
         self.x0 = x0 = ARRAY_LEFT
         self.y_n = y_n = frame.y_nmos
         self.y_p = y_p = frame.y_pmos
         right = x0 + columns["right"]
         self.array_right = right
+        share, pair = self.share, 2 * self.share
 
         # nmos fingers, bridges and islands
         self.place_array("n", n_width, x0, y_n, columns)
+        drain_contacts = self.column_contacts("n", n_width)
         for j, well in enumerate(columns["wells"]):
             left, right_well = well["well"]
             self.box("NWell", x0 + left, y_n - rules["NW_e1"], x0 + right_well, y_n + n_width + rules["NW_e1"])
-            for tap in (*well["taps"], well["island"]):
-                self.box("Activ", x0 + tap[0], y_n, x0 + tap[1], y_n + n_width)
-                self.strap_column(x0 + tap[0], x0 + tap[1], y_n, y_n + n_width)
+            island = db.Box(x0 + well["island"][0], y_n, x0 + well["island"][1], y_n + n_width)
+            self.box("Activ", island.left, island.bottom, island.right, island.top)
+            island_contacts = self.strap_column(island.left, island.right, island.bottom, island.top)
             self.canvas.text("TEXT.drawing", MARKER, x0 + (left + right_well) // 2 // GRID * GRID,
                              y_n + n_width // 2)
+            self.drawn.islands.append(Island("n", island.left, island.bottom, island.right, island.top))
             for side, finger in ((0, 2 * j), (1, 2 * j + 1)):
                 tap = well["taps"][side]
+                self.box("Activ", x0 + tap[0], y_n, x0 + tap[1], y_n + n_width)
+                tap_contacts = self.strap_column(x0 + tap[0], x0 + tap[1], y_n, y_n + n_width)
                 self.drawn.bridges.append((finger, n_width, nm(params.bridge)))
                 drain = columns["drains"][finger]
                 self.box("Metal1", x0 + min(drain[0], tap[0]) + rules["Cnt_c"], y_n,
                          x0 + max(drain[1], tap[1]) - rules["Cnt_c"], y_n + n_width)
-            island = well["island"]
-            self.box("Metal1", x0 + island[0] + 20, y_n, x0 + island[1] - 20, y_n + n_width)
-            self.drawn.islands.append(("n", x0 + (island[0] + island[1]) // 2 // GRID * GRID, y_n + n_width // 2))
+                middle = y_n + n_width // 2
+                tap_end, drain_end = end("Activ", x0 + sum(tap) // 2, middle), end("Activ", x0 + sum(drain) // 2, middle)
+                self.cut_array(f"DRN{finger} tap contacts", f"DRN{finger}", share, "Cont",
+                               db.Box(x0 + tap[0], y_n, x0 + tap[1], y_n + n_width), (tap_end, drain_end), tap_contacts)
+                self.cut_array(f"DRN{finger} NMOS drain contacts", f"DRN{finger}", share, "Cont",
+                               db.Box(x0 + drain[0], y_n, x0 + drain[1], y_n + n_width), (drain_end, tap_end),
+                               drain_contacts)
+            self.pad_ends = getattr(self, "pad_ends", [])
+            self.pad_ends.append(island)
+            centre = island.center()
+            self.cut_array(f"PAD N+ island {j} contacts", "PAD", pair, "Cont", island,
+                           (end("Activ", centre.x, centre.y), end("Metal2", centre.x, centre.y)), island_contacts)
+            vias = self.island_vias(island)
+            self.cut_array(f"PAD N+ island {j} Via1", "PAD", pair, "Via1", island,
+                           (end("Activ", centre.x, centre.y), end("Metal2", centre.x, centre.y)), vias)
 
-        # pmos fingers and P+ islands
+        # pmos fingers, P+ islands and the N+ ring around each island
         self.place_array("p", p_width, x0, y_p, columns)
-        for well in columns["wells"]:
-            island = well["island"]
-            self.box("Activ", x0 + island[0], y_p, x0 + island[1], y_p + p_width)
-            self.strap_column(x0 + island[0], x0 + island[1], y_p, y_p + p_width)
-            self.box("Metal1", x0 + island[0] + 20, y_p, x0 + island[1] - 20, y_p + p_width)
-            self.drawn.islands.append(("p", x0 + (island[0] + island[1]) // 2 // GRID * GRID, y_p + p_width // 2))
-        self.box("pSD", x0 - rules["pSD_c"], y_p - rules["pSD_i1"], right + rules["pSD_c"], y_p + p_width + rules["pSD_i1"])
+        space = island_ring_space(rules)
+        implant = db.Region(db.Box(x0 - rules["pSD_c"], y_p - rules["pSD_i1"], right + rules["pSD_c"],
+                                   y_p + p_width + rules["pSD_i1"]))
+        for j, well in enumerate(columns["wells"]):
+            island = db.Box(x0 + well["island"][0], y_p, x0 + well["island"][1], y_p + p_width)
+            self.box("Activ", island.left, island.bottom, island.right, island.top)
+            island_contacts = self.strap_column(island.left, island.right, island.bottom, island.top)
+            self.drawn.islands.append(Island("p", island.left, island.bottom, island.right, island.top))
+            outer = self.ring(island.enlarged(space, space), "n", ISLAND_RING)
+            self.drawn.rings.append((island.enlarged(space, space), outer))
+            implant -= db.Region(outer.enlarged(rules["pSD_d"], rules["pSD_d"]))
+            implant += db.Region(island.enlarged(rules["pSD_c"], rules["pSD_c"]))
+            centre = island.center()
+            ends = (end("Activ", centre.x, centre.y), end("Metal2", centre.x, centre.y))
+            self.cut_array(f"PAD P+ island {j} contacts", "PAD", pair, "Cont", island, ends, island_contacts)
+            self.cut_array(f"PAD P+ island {j} Via1", "PAD", pair, "Via1", island, ends, self.island_vias(island))
+        for polygon in implant.merged().each():
+            self.canvas.cell.shapes(self.canvas.index("pSD.drawing")).insert(polygon)
 
         # pmos drains reach over the STI to their DRN line
+        pmos_contacts = self.column_contacts("p", p_width)
         for finger, drain in columns["drains"].items():
             line = self.drain_line(columns, finger)
             if finger % 2 == 0:
@@ -469,20 +613,30 @@ class Driver:
             self.box("Metal1", x0 + low, y_p, x0 + high, y_p + p_width)
 
         # widen the sources for their supply vias
+        source_contacts = {"n": drain_contacts, "p": pmos_contacts}
         for x, gates, mirrored, sources in columns["devices"]:
             for source in sources:
                 centre = (x0 + (source[0] + source[1]) // 2) // GRID * GRID
-                self.supply_stack(centre, y_n, y_n + n_width, "IOVSS")
-                self.supply_stack(centre, y_p, y_p + p_width, "IOVDD")
+                for kind, y, width, net in (("n", y_n, n_width, "IOVSS"), ("p", y_p, p_width, "IOVDD")):
+                    name = f"{net} source at x {centre / 1000:g} um"
+                    current = gates * share
+                    stack = db.Box(centre - 200, y + 50, centre + 200, y + width - 50)
+                    via1, via2 = self.supply_stack(centre, y, y + width, net)
+                    ends = (end("Activ", centre, y + width // 2), end("Metal3", centre, y + width // 2))
+                    self.cut_array(f"{name} contacts", net, current, "Cont",
+                                   db.Box(x0 + source[0], y, x0 + source[1], y + width), ends, source_contacts[kind])
+                    self.cut_array(f"{name} Via1", net, current, "Via1", stack, ends, via1)
+                    self.cut_array(f"{name} Via2", net, current, "Via2", stack, ends, via2)
 
-        # gate buses
+        # gate buses, the PMOS one above the island rings
         self.gate_contacts(columns["gates"], x0, y_n + n_width, "NG", right + 300)
-        self.gate_contacts(columns["gates"], x0, y_p + p_width, "PG", right + 300)
+        self.gate_contacts(columns["gates"], x0, y_p + p_width, "PG", right + 300, pmos_bus_raise(rules))
 
         # thick oxide, wells and guard rings
         margin = 500
         n_box = db.Box(x0 - margin, y_n - 1000, right + margin, y_n + n_width + 1000)
-        p_box = db.Box(x0 - margin, y_p - 1000, right + margin, y_p + p_width + 1000)
+        p_box = db.Box(x0 - margin, y_p - pmos_oxide_below(rules), right + margin,
+                       y_p + p_width + 1000 + pmos_bus_raise(rules))
         self.box("ThickGateOx", n_box.left, n_box.bottom, n_box.right, n_box.top)
         self.box("ThickGateOx", p_box.left, p_box.bottom, p_box.right, p_box.top)
         ring_n = self.ring(n_box.enlarged(400, 400), "p")
@@ -492,38 +646,86 @@ class Driver:
         self.box("NWell", ring_p.left - 400, ring_p.bottom - 400, ring_p.right + 400, ring_p.top + 400)
         self.ring_n, self.ring_p = ring_n, ring_p
 
+        # tie each island's ring down to the PMOS guard ring
+        guard_inner = p_box.enlarged(400, 400)
+        for _, outer in self.drawn.rings:
+            self.box("Metal1", outer.left, guard_inner.bottom - 100, outer.right, outer.bottom + ISLAND_RING // 2)
+
         # drain lines join NMOS finger i and PMOS finger i
-        half = 300
+        drain_half = self.width(share, "Metal2") // 2
+        middle_y = (ring_n.top + ring_p.bottom) // 2 // GRID * GRID
         for finger in range(params.fingers):
             line = x0 + self.drain_line(columns, finger)
-            self.via1_column(line, y_n + VIA_INSET, y_n + n_width - VIA_INSET)
-            self.via1_column(line, y_p + VIA_INSET, y_p + p_width - VIA_INSET)
-            self.box("Metal2", line - half, y_n + 100, line + half, y_p + p_width - 100)
-            self.drawn.nmos_drains.append((finger, x0 + sum(columns["drains"][finger]) // 2, y_n + n_width // 2))
-            self.drawn.pmos_drains.append((finger, x0 + sum(columns["drains"][finger]) // 2, y_p + p_width // 2))
+            drain = columns["drains"][finger]
+            well = columns["wells"][finger // 2]
+            tap = well["taps"][finger % 2]
+            n_vias = self.via1_column(line, y_n + VIA_INSET, y_n + n_width - VIA_INSET)
+            p_vias = self.via1_column(line, y_p + VIA_INSET, y_p + p_width - VIA_INSET)
+            self.box("Metal2", line - drain_half, y_n + 100, line + drain_half, y_p + p_width - 100)
+            n_drain = (finger, x0 + sum(drain) // 2, y_n + n_width // 2)
+            p_drain = (finger, x0 + sum(drain) // 2, y_p + p_width // 2)
+            self.drawn.nmos_drains.append(n_drain)
+            self.drawn.pmos_drains.append(p_drain)
 
-        # islands to PAD, one line per well from the pad bar up
+            # the PMOS current runs from its drain over DRN to the NMOS tap, the NMOS current from tap to drain
+            net = f"DRN{finger}"
+            tap_end = end("Activ", x0 + sum(tap) // 2, y_n + n_width // 2)
+            n_end, p_end = end("Activ", *n_drain[1:]), end("Activ", *p_drain[1:])
+            self.cut_array(f"{net} Via1 at the NMOS", net, share, "Via1",
+                           db.Box(line - 145, y_n, line + 145, y_n + n_width), (p_end, tap_end), n_vias)
+            self.cut_array(f"{net} Via1 at the PMOS", net, share, "Via1",
+                           db.Box(line - 145, y_p, line + 145, y_p + p_width), (p_end, tap_end), p_vias)
+            self.cut_array(f"{net} PMOS drain contacts", net, share, "Cont",
+                           db.Box(x0 + drain[0], y_p, x0 + drain[1], y_p + p_width), (p_end, tap_end), pmos_contacts)
+            self.line(f"{net} Metal2 between the arrays", net, share, line - drain_half - 200, middle_y,
+                      line + drain_half + 200, middle_y, (p_end, tap_end))
+
+            # Metal1 across the strap on either side of the NMOS via column, and beside the PMOS drain
+            toward = 1 if finger % 2 == 0 else -1
+            tap_side = (line + toward * 145 + x0 + (tap[0] if toward > 0 else tap[1])) // 2 // GRID * GRID
+            drain_side = (line - toward * 145 + x0 + (drain[1] if toward > 0 else drain[0])) // 2 // GRID * GRID
+            self.line(f"{net} Metal1 between its via and tap", net, share, tap_side, y_n - 100, tap_side,
+                      y_n + n_width + 100, (tap_end, n_end))
+            self.line(f"{net} Metal1 between its NMOS drain and via", net, share, drain_side, y_n - 100, drain_side,
+                      y_n + n_width + 100, (n_end, tap_end))
+            self.line(f"{net} Metal1 between its PMOS drain and via", net, share, drain_side, y_p - 100,
+                      drain_side, y_p + p_width + 100, (p_end, tap_end))
+
+        # islands to PAD, one line a well from the pad bar up
+        pad_half = self.width(pair, "Metal2") // 2
         self.pad_lines = []
-        for well in columns["wells"]:
+        for j, well in enumerate(columns["wells"]):
             centre = x0 + (well["island"][0] + well["island"][1]) // 2 // GRID * GRID
-            self.via1_column(centre, y_n + VIA_INSET, y_n + n_width - VIA_INSET)
-            self.via1_column(centre, y_p + VIA_INSET, y_p + p_width - VIA_INSET)
-            self.box("Metal2", centre - half, 0, centre + half, y_p + p_width - 100)
+            self.box("Metal2", centre - pad_half, 0, centre + pad_half, y_p + p_width - 100)
             self.pad_lines.append(centre)
+            n_island, p_island = self.drawn.islands[j], self.drawn.islands[len(columns["wells"]) + j]
+            self.line(f"PAD line {j} between the arrays", "PAD", pair, centre - pad_half - 200, middle_y,
+                      centre + pad_half + 200, middle_y,
+                      (end("Activ", *n_island.centre), end("Activ", *p_island.centre)))
+        self.pad_half = pad_half
 
-    def supply_stack(self, x: int, y0: int, y1: int, net: str) -> None:
-        """Via1 and Via2 from a source's Metal1 up to the rail strip above it."""
+        # every line must fit beside its neighbours on Metal2
+        for finger in range(params.fingers):
+            line = x0 + self.drain_line(columns, finger)
+            nearest = min(abs(line - centre) for centre in self.pad_lines)
+            if nearest - pad_half - drain_half < rules["Mn_b"]:
+                raise DriverError(f"the outline cannot carry {self.current:g} mA: the {2 * pad_half / 1000:g} um PAD "
+                                  f"line and the {2 * drain_half / 1000:g} um DRN{finger} line do not fit side by side")
+
+    def supply_stack(self, x: int, y0: int, y1: int, net: str) -> tuple[int, int]:
+        """Via1 and Via2 from a source's Metal1 up to the rail strip above it; return their counts."""
         rules = self.rules
         half = 200
         self.box("Metal1", x - half, y0 + 50, x + half, y1 - 50)
         self.box("Metal2", x - half, y0 + 50, x + half, y1 - 50)
-        self.canvas.vias("Via1", x - half + rules["V1_c1"], y0 + 50 + rules["V1_c1"], x + half - rules["V1_c1"],
-                         y1 - 50 - rules["V1_c1"])
-        self.canvas.vias("Via2", x - half + rules["Vn_c1"], y0 + 50 + rules["Vn_c1"], x + half - rules["Vn_c1"],
-                         y1 - 50 - rules["Vn_c1"])
+        via1 = self.canvas.vias("Via1", x - half + rules["V1_c1"], y0 + 50 + rules["V1_c1"], x + half - rules["V1_c1"],
+                                y1 - 50 - rules["V1_c1"])
+        via2 = self.canvas.vias("Via2", x - half + rules["Vn_c1"], y0 + 50 + rules["Vn_c1"], x + half - rules["Vn_c1"],
+                                y1 - 50 - rules["Vn_c1"])
         if not self.under_strip(net, y0 + 50, y1 - 50):
             raise DriverError(f"a {net} via stack at y {y0 / 1000}..{y1 / 1000} um lies outside the "
                               f"{net} strips on Metal3")
+        return via1, via2
 
     def under_strip(self, net: str, y0: int, y1: int) -> bool:
         return any(layer == "Metal3" and low <= y0 and y1 <= high for layer, low, high in self.frame.strips[net])
@@ -537,10 +739,9 @@ class Driver:
             if top - bottom > 1000:
                 self.supply_stack(outer.left + 300 if side == "left" else outer.right - 300, bottom, top, net)
 
-    def ring(self, inner: db.Box, kind: str) -> db.Box:
+    def ring(self, inner: db.Box, kind: str, activ_width: int = 600) -> db.Box:
         """A contacted guard ring around `inner`; return its outer box."""
         rules = self.rules
-        activ_width = 600
         outer = inner.enlarged(activ_width, activ_width)
         pieces = [db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
                   db.Box(outer.left, inner.top, outer.right, outer.top),
@@ -655,19 +856,27 @@ class Driver:
                 self.box("NWell", outer.left - 400, outer.bottom - 400, outer.right + 400, outer.top + 400)
             setattr(self, f"driver_ring_{kind}", outer)
 
-        # columns join each net's tracks; PGATE and NGATE reach the core-side edge
-        self.core_pins = {}
+        # columns join each net's tracks
         for net, x in columns.items():
             ys = n_row["tracks"].get(net, []) + p_row["tracks"].get(net, [])
             low, high = min(ys), max(ys)
-            if net in ("PGATE", "NGATE"):
-                high = self.frame.y_drv
-                self.core_pins[net] = x
             if net == "NG":
                 low = min(low, self.bus["NG"][0])
             if net == "PG":
                 low, high = min(low, self.bus["PG"][0]), max(high, self.bus["PG"][1])
-            self.box("Metal2", x - 150, low - 150, x + 150, high if net in ("PGATE", "NGATE") else high + 150)
+            self.box("Metal2", x - 150, low - 150, x + 150, high + 150)
+
+        # PGATE and NGATE rise above every ring and jog to their slot blocks' pins
+        self.core_pins = {}
+        self.clear = max(self.ring_p.top, self.driver_ring_p.top)
+        self.jog = self.clear + 3000
+        for net in ("PGATE", "NGATE"):
+            x, target = columns[net], nm(slot.pin_x(net))
+            ys = n_row["tracks"].get(net, []) + p_row["tracks"].get(net, [])
+            self.box("Metal2", x - 150, max(ys), x + 150, self.jog + 150)
+            self.box("Metal2", min(x, target) - 150, self.jog - 150, max(x, target) + 150, self.jog + 150)
+            self.box("Metal2", target - 150, self.jog - 150, target + 150, self.frame.y_drv)
+            self.core_pins[net] = target
 
         # jog NG and PG over the guard rings onto the output gate buses
         for net in ("NG", "PG"):
@@ -774,15 +983,34 @@ class Driver:
         _, x0, y0, x1, y1 = frame.pad[0]
         metals = ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
         vias = ["Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+        bar = db.Box(x0, y0, x1, y1)
+        middle = (y0 + y1) // 2 // GRID * GRID
         for k, via in enumerate(vias):
             if metals[k] in layers and metals[k + 1] in layers:
                 inset = self.canvas.via_enclosure(via)
-                self.canvas.vias(via, x0 + 500 + inset, y0 + inset, x1 - 500 - inset, y1 - inset)
+                count = self.canvas.vias(via, x0 + 500 + inset, y0 + inset, x1 - 500 - inset, y1 - inset)
+                self.cut_array(f"PAD bar {via}", "PAD", self.current, via, bar,
+                               (end(layers[-1], self.pad_lines[0], middle), end("Metal2", self.pad_lines[0], middle)),
+                               count)
 
-        # one island line continues to the core-side edge for the input block
-        line = self.pad_lines[-1]
-        self.box("Metal2", line - 300, 0, line + 300, frame.y_drv)
-        self.core_pins["PAD"] = line
+        # the whole current leaves the bar on the island lines, and each line carries its well's share
+        above = y1 + 500
+        n_islands = [i for i in self.drawn.islands if i.kind == "n"]
+        self.line("PAD lines above the pad bar", "PAD", self.current, x0, above, x1, above,
+                  (end("Metal2", self.pad_lines[0], middle), *(end("Activ", *i.centre) for i in n_islands)))
+        for j, centre in enumerate(self.pad_lines):
+            self.line(f"PAD line {j} above the pad bar", "PAD", 2 * self.share, centre - self.pad_half - 200, above,
+                      centre + self.pad_half + 200, above,
+                      (end("Metal2", centre, middle), end("Activ", *self.drawn.islands[j].centre)))
+
+        # the first island line continues to the input block's pin at the core-side edge
+        line, target = self.pad_lines[0], nm(slot.pin_x("PAD"))
+        top = self.y_p + nm(self.params.pmos_width) - 100
+        jog = self.clear + 1000
+        self.box("Metal2", line - 300, top - 300, line + 300, jog + 300)
+        self.box("Metal2", min(line, target) - 300, jog - 300, max(line, target) + 300, jog + 300)
+        self.box("Metal2", target - 300, jog - 300, target + 300, frame.y_drv)
+        self.core_pins["PAD"] = target
 
         # signal pins on Metal2 at the core-side edge
         for net, x in self.core_pins.items():
@@ -877,18 +1105,21 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--gds", type=Path, default=Path("build/gds") / f"{CELL}.gds")
     parser.add_argument("--lef", type=Path, default=Path("build/lef") / f"{CELL}.lef")
     parser.add_argument("--cdl", type=Path, default=Path("cells") / f"{CELL}.cdl")
+    parser.add_argument("--lines", type=Path, default=Path("build/gds") / f"{CELL}.lines.json",
+                        help="the output path's lines and cut arrays with their currents, for the conductor check")
     args = parser.parse_args(argv)
     try:
         directions = pin_directions(args.cdl, CELL)
         drawn = generate(args.gds)
         text = lef.write_block_lef(args.gds, CELL, directions, SUPPLIES)
-    except (DriverError, kit.KitError, lef.LefError) as error:
+        em.write_declarations(args.lines, drawn.declarations())
+    except (DriverError, kit.KitError, lef.LefError, em.ConductorError) as error:
         print(f"driver: {error}", file=sys.stderr)
         return 1
     args.lef.parent.mkdir(parents=True, exist_ok=True)
     args.lef.write_text(text)
-    print(f"driver: wrote {args.gds} and {args.lef}, {drawn.frame.pitch / 1000:g} x "
-          f"{drawn.frame.y_drv / 1000:g} um, {drawn.params.fingers} fingers")
+    print(f"driver: wrote {args.gds}, {args.lef} and {args.lines}, {drawn.frame.pitch / 1000:g} x "
+          f"{drawn.frame.y_drv / 1000:g} um, {drawn.params.fingers} fingers rated for {drawn.frame.current:g} mA")
     return 0
 
 

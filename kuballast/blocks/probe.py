@@ -11,19 +11,31 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+import klayout.db as db
+
 from kuballast import kit, spec
 from kuballast.characterize import decks, grid, ngspice
+from kuballast.views import lef
 
 DEFAULT_CDL = "cells/kuio_drv_npbal.cdl"
+DEFAULT_GDS = "build/gds/kuio_drv_npbal.gds"
 DEFAULT_WORK = "build/probe"
 BRIDGE_LIBRARY = Path("models/kuio_nwbal.lib")
 KIT_IO_NETLIST = Path("libs.ref/sg13g2_io/spice/sg13g2_io.spi")
 KIT_CELL = "sg13g2_IOPadOut16mA"
 TOGGLE_ROW = "toggle_npbal"
 
-# the bridge library asks for this section at every corner
+# the bridge library and the island diodes ask for this section at every corner
 DIODE_LIBRARY = "cornerDIO.lib"
 DIODE_SECTION = "dio_tt"
+
+# The driver's P+ islands on PAD are diodes to the IOVDD well that its CDL
+# leaves out, because LVS extracts none there. The probe measures them in the
+# GDS and adds one kit diode each. The nets reach up to Metal3, where the
+# IOVDD strips that tie the well carry their labels.
+ISLAND_DIODE = "dpantenna"
+WIRING = lef.CONDUCTORS + ("Via2", "Metal3")
+LABEL_METALS = ("Metal2", "Metal3")
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MOS_PARAMETERS = ("w", "l", "ng", "m")
@@ -210,6 +222,110 @@ def strip_dantenna(text: str) -> tuple[str, int]:
     return title + kept, dropped
 
 
+# P+ island diodes
+
+@dataclass(frozen=True)
+class Island:
+    """A P+ island on PAD in an IOVDD well, in um: its centre, its long side w and its short side l."""
+    x: float
+    y: float
+    w: float
+    l: float
+
+
+def _layout(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
+    path = Path(gds)
+    if not path.is_file():
+        raise ProbeError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ProbeError(f"{path}: cannot read the GDS ({str(error).strip()})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise ProbeError(f"{path}: holds no cell {cell}")
+    return layout, top
+
+
+def pad_islands(gds: Path, cell: str, kit_name: str = kit.DEFAULT_KIT) -> tuple[Island, ...]:
+    """The P+ diffusions that PAD reaches through the wiring and that lie in an NWell tied to IOVDD."""
+    layout, top = _layout(gds, cell)
+    netlist, layers = lef.conductor_nets(layout, top, WIRING)
+    um = layout.dbu
+
+    def drawn(name: str) -> db.Region:
+        index = layout.find_layer(*kit.layer(f"{name}.drawing", kit_name))
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    def diffusion(net_name: str) -> db.Region:
+        nets = {}
+        for metal in LABEL_METALS:
+            index = layout.find_layer(*kit.layer(f"{metal}.text", kit_name))
+            if index is None:
+                continue
+            for text in db.Texts(top.begin_shapes_rec(index)).each():
+                if text.string != net_name:
+                    continue
+                net = netlist.probe_net(layers[metal], text.position())
+                if net is None:
+                    raise ProbeError(f"{gds}: label {net_name} at ({text.x * um:g}, {text.y * um:g}) um "
+                                     f"has no {metal} under it")
+                nets[net.cluster_id] = net
+        if not nets:
+            raise ProbeError(f"{gds}: {cell} has no {net_name} label on {' or '.join(LABEL_METALS)}")
+        region = db.Region()
+        for net in nets.values():
+            region += netlist.shapes_of_net(net, layers["diffusion"], True)
+        return region.merged()
+
+    # take the N+ diffusions on IOVDD as the well ties
+    implant, wells = drawn("pSD"), drawn("NWell")
+    ties = diffusion("IOVDD") - implant
+
+    # keep each P+ piece on PAD, and refuse one that straddles an edge or has no tied well
+    islands = []
+    for piece in diffusion("PAD").each():
+        region, box = db.Region(piece), piece.bbox()
+        where = f"{gds}: the PAD diffusion at ({box.center().x * um:g}, {box.center().y * um:g}) um"
+        if (region & implant).is_empty():
+            continue
+        if not (region - implant).is_empty():
+            raise ProbeError(f"{where} lies partly in pSD, so it is neither P+ nor N+")
+        if not (region - wells).is_empty():
+            raise ProbeError(f"{where} is P+ outside an NWell or across a well edge, so it is no island diode")
+        if (ties & wells.interacting(region)).is_empty():
+            raise ProbeError(f"{where} is P+ in an NWell that no N+ diffusion ties to IOVDD")
+        if not piece.is_box():
+            raise ProbeError(f"{where} is P+ but not a rectangle, so it has no w and l")
+        short, long = sorted((box.width(), box.height()))
+        islands.append(Island(box.center().x * um, box.center().y * um, long * um, short * um))
+    if not islands:
+        raise ProbeError(f"{gds}: {cell} has no P+ island on PAD in an IOVDD well")
+    return tuple(sorted(islands, key=lambda island: (island.x, island.y)))
+
+
+def island_note(islands, gds: Path) -> str:
+    area = sum(island.w * island.l for island in islands)
+    return (f"{len(islands)} {ISLAND_DIODE} P+ island diodes from PAD to IOVDD, "
+            f"{area:.4g} um2 in all, measured in {gds}")
+
+
+def add_islands(netlist: Path, cell: str, anode: str, cathode: str, islands, note: str) -> None:
+    """Write one island diode for each island into the cell of a converted netlist, before its .ends."""
+    lines = Path(netlist).read_text().splitlines()
+    end = f".ends {cell}"
+    if lines.count(end) != 1:
+        raise ProbeError(f"{netlist}: expected one '{end}' line, found {lines.count(end)}")
+
+    # follow the kit's pad diodes, whose l is the short side
+    diodes = [f"XDISLAND{k} {anode} {cathode} {ISLAND_DIODE} w={island.w:.6g}u l={island.l:.6g}u"
+              for k, island in enumerate(islands)]
+    at = lines.index(end)
+    lines[at:at] = ["", f"* {cell} {note}", *diodes]
+    Path(netlist).write_text("\n".join(lines) + "\n")
+
+
 # Drivers and benches
 
 @dataclass(frozen=True)
@@ -314,8 +430,9 @@ def current_points(corner: spec.Corner) -> tuple[Point, ...]:
 
 def current_deck(drivers: list[Driver], corner: spec.Corner, bench: Bench) -> tuple[str, tuple[str, ...]]:
     cells = ", ".join(driver.cell for driver in drivers)
-    lines = _header(f"PAD currents of {cells} at {corner.name}", corner, bench,
-                    ["Each driver and state has its own supplies, inputs and PAD source."])
+    notes = ["Each driver and state has its own supplies, inputs and PAD source."]
+    notes += [f"{driver.cell} {driver.note}" for driver in drivers if driver.note]
+    lines = _header(f"PAD currents of {cells} at {corner.name}", corner, bench, notes)
 
     # give each driver and state its own instance
     measures = []
@@ -456,9 +573,11 @@ class Findings:
     currents: dict[str, tuple[float, ...]]
     rates: dict[tuple[str, str], Swing | None]
     notes: dict[str, str]
+    islands: str = ""
 
 
-def run(cdl: Path, work: Path, limits: spec.Spec, kit_name: str = kit.DEFAULT_KIT, report=say) -> Findings:
+def run(cdl: Path, gds: Path, work: Path, limits: spec.Spec, kit_name: str = kit.DEFAULT_KIT,
+        report=say) -> Findings:
     work = Path(work)
     tt, ss = limits.corner("tt"), limits.corner("ss")
 
@@ -479,6 +598,14 @@ def run(cdl: Path, work: Path, limits: spec.Spec, kit_name: str = kit.DEFAULT_KI
     stripped.write_text(stripped_text)
     report(f"probe: the kit's toggle bench uses {stripped}, {dropped} dantenna lines dropped")
     theirs_toggling = replace(theirs, note=DANTENNA_NOTE)
+
+    # add the P+ island diodes that the CDL leaves out
+    islands = pad_islands(gds, cell, kit_name)
+    added = island_note(islands, gds)
+    block = replace(block, note=f"with {added}")
+    cathode = next(port for port, level in block.supplies if level == "vddio")
+    add_islands(block_netlist, cell, block.pad, cathode, islands, block.note)
+    report(f"probe: {cell} gains {added}")
 
     # run the currents and the four searches side by side, one folder each
     ours = Bench(models, diodes, (block_netlist, BRIDGE_LIBRARY))
@@ -504,7 +631,7 @@ def run(cdl: Path, work: Path, limits: spec.Spec, kit_name: str = kit.DEFAULT_KI
         raise ProbeError("; ".join(failures))
 
     rates = {key: found[key] for key in searches}
-    return Findings(block.cell, tt, ss, found["currents"], rates, {KIT_CELL: DANTENNA_NOTE})
+    return Findings(block.cell, tt, ss, found["currents"], rates, {KIT_CELL: DANTENNA_NOTE}, added)
 
 
 def _rate(found: Swing | None) -> str:
@@ -531,6 +658,8 @@ def figure_lines(findings: Findings, minimum_mhz: float) -> list[str]:
         lines.append(f"probe: {corner} toggle {cell} {_rate(found)}{tail}")
     lines.append(f"probe: {block} figures take rsh_nwell {findings.tt.rsh_nwell:g} ohm/sq at tt and "
                  f"{findings.ss.rsh_nwell:g} ohm/sq at ss, the library's own assumption")
+    if findings.islands:
+        lines.append(f"probe: {block} figures include {findings.islands}")
     return lines
 
 
@@ -560,6 +689,7 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog="python -m kuballast.blocks.probe",
                                      description="Probe the pad driver's sizing against the kit's output cell.")
     parser.add_argument("--cdl", default=DEFAULT_CDL, help="driver netlist")
+    parser.add_argument("--gds", default=DEFAULT_GDS, help="driver layout, for its P+ islands on PAD")
     parser.add_argument("--work", default=DEFAULT_WORK, help="run folders")
     parser.add_argument("--limits", default=spec.DEFAULT_PATH, help="specification with the corners")
     args = parser.parse_args(argv)
@@ -570,7 +700,7 @@ def main(argv: list[str]) -> int:
         minimum_mhz = limits.limit(TOGGLE_ROW).min
         if minimum_mhz is None:
             raise ProbeError(f"{args.limits}: {TOGGLE_ROW} has no min")
-        findings = run(Path(args.cdl), Path(args.work), limits)
+        findings = run(Path(args.cdl), Path(args.gds), Path(args.work), limits)
     except (ProbeError, spec.SpecError, kit.KitError, decks.DeckError, ngspice.SimulationError) as error:
         print(f"probe: FAIL {error}", flush=True)
         return 1
