@@ -60,14 +60,14 @@ Ports
    * - PAD
      - inout
      - Metal2 to TopMetal2 from x 5 to 75 um at the pad edge (y 0 to 3 um),
-       as the kit's pad pin, and Metal2 at the core-side edge at x 43.96 to
-       44.56 um for the input block
+       as the kit's pad pin, and Metal2 at the core-side edge at x 16.7 to
+       17.3 um for kuio_inprot
    * - PGATE
      - input
-     - Metal2 at the core-side edge, x 56.19 to 56.49 um
+     - Metal2 at the core-side edge, x 40.85 to 41.15 um, for kuio_ls_up_hi
    * - NGATE
      - input
-     - Metal2 at the core-side edge, x 56.89 to 57.19 um
+     - Metal2 at the core-side edge, x 63.85 to 64.15 um, for kuio_ls_up
    * - IOVDD
      - power
      - the ring's IOVDD strips on Metal3 to TopMetal2, cut at the
@@ -78,10 +78,13 @@ Ports
 
 Every supply strip is read from the kit's sg13g2_io LEF, is drawn over the
 full width, and is joined to the layers above and below it by vias, so the
-I/O ring stays continuous through a slot. PAD, PGATE and NGATE carry
-antenna figures in the LEF view ``lef/kuio_drv_npbal.lef``. The PAD figure
-is the island diffusion that the PAD metal touches (24.48 um²), not the
-drains behind the bridges.
+I/O ring stays continuous through a slot. The core-side pins lie at the x
+places of the slot floorplan (Planned cells and parts, section Slot
+floorplan), where the input block and the two level shifters meet them by
+abutment. PAD, PGATE and NGATE carry antenna figures in the LEF view
+``lef/kuio_drv_npbal.lef``. The PAD figure is the island diffusion that
+the PAD metal touches (100.8 um², the four N+ and the four P+ islands), not
+the drains behind the bridges.
 
 Layout
 ------
@@ -98,7 +101,8 @@ up, the block holds:
 - the eight PMOS fingers and the gate drivers' PMOS under the lower IOVDD
   strip, each group in an NWell with a contacted N+ ring;
 - Metal2 lines that join NMOS finger i to PMOS finger i (net DRN_i) and the
-  islands to PAD, and one PAD line to the core-side edge.
+  islands to PAD, and one PAD line to the core-side edge;
+- PGATE and NGATE, which rise above the rings and jog to their pins.
 
 Each side of the block repeats the kit's edge strips that
 ``kuballast.kit.io_edges`` reads from the kit's I/O GDS: NWell 0.62 um past
@@ -124,6 +128,17 @@ at the place of the NMOS island is wired to PAD and forms the diode to
 IOVDD. The PMOS drain reaches PAD only through DRN_i and the NMOS bridge
 of finger i. No metal joins two DRN nets.
 
+Each P+ island is as wide as the stripe of the kit's sg13g2_DCPDiode
+(1.26 um, read from the kit's GDS), and a contacted N+ ring tied to IOVDD
+encloses it, as the kit's diode has one. The ring lies between the island
+and the P+ drains beside it. It puts the diode's cathode next to the
+island and collects the holes that a forward-biased island would inject
+into a PMOS drain, which would otherwise feed finger i without bridge i. The
+rings reach the PMOS guard ring on Metal1. The N+ islands in the bridge
+wells are as wide as the P+ ones. No N+ diffusion on PAD lies in the
+substrate, because it would form an unballasted NPN beside the ballasted
+NMOS.
+
 .. list-table::
    :header-rows: 1
 
@@ -135,6 +150,9 @@ of finger i. No metal joins two DRN nets.
      - 8 of sg13_hv_pmos, 14 by 0.45 um (112 um in all)
    * - Bridge
      - ``w`` 6 um (along the finger), ``l`` 1 um (the STI gap)
+   * - Islands
+     - 4 N+ of 1.26 by 6 um in the bridge wells, 4 P+ of 1.26 by 14 um in
+       the PMOS well, each P+ one inside a 0.4 um N+ ring 0.36 um away
    * - Bridge resistance, ``rsh_nwell * l / w``
      - 166.7 Ohm at tt (1000 Ohm per square), 250 Ohm at ss (1500), 116.7
        Ohm at ff (700)
@@ -142,6 +160,115 @@ of finger i. No metal joins two DRN nets.
 The library assumes ``rsh_nwell`` for each corner, because the kit
 publishes no NWell sheet resistance, so every resistance above depends on
 that assumption.
+
+Pad diodes
+~~~~~~~~~~
+
+The P+ islands form the diode from PAD to IOVDD, and the NWell of the
+bridge wells forms the diode from IOVSS to PAD, which conducts a negative
+stress with no ballast in series. The table compares their junctions with
+the kit's pad diodes, whose two stripes of 27.78 by 1.26 um
+``kuballast.kit.diode_junction`` reads from the kit's GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - Junction
+     - Area
+     - Perimeter
+   * - PAD to IOVDD, kuio_drv_npbal
+     - 4 P+ islands in the PMOS well
+     - 70.56 um²
+     - 122.08 um
+   * - PAD to IOVDD, sg13g2_DCPDiode
+     - 2 P+ stripes in NWell
+     - 70.01 um²
+     - 116.16 um
+   * - IOVSS to PAD, kuio_drv_npbal
+     - 4 bridge wells (NWell to substrate), 5.18 by 7.24 um each
+     - 150.01 um²
+     - 99.36 um
+   * - IOVSS to PAD, sg13g2_DCNDiode
+     - 2 N+ stripes in the substrate
+     - 70.01 um²
+     - 116.16 um
+
+The bridge wells' junction is NWell to substrate, not N+ to substrate as
+in the kit's DCNDiode, so only the area and perimeter compare, not the
+junction's doping. The hand netlist leaves the P+ island diodes out (section
+Netlists), and the driver probe adds them (section Drive and toggle rate).
+
+Rated current
+~~~~~~~~~~~~~
+
+The driver is rated for the DC current of the kit cell that it replaces:
+16 mA, the ``drive_current`` of the kit's sg13g2_IOPadOut16mA, which
+``kuballast.kit`` reads from the kit's typical sg13g2_io Liberty file. A
+user can hang a static load of that current on PAD. The generator sizes
+every conductor of the output path from it, at the densities of the kit's
+technology LEF (1 mA per um of Metal1, 2 mA per um of Metal2, 0.4 mA per
+Via1 and Via2) and the SG13G2 Process Specification's 0.3 mA per contact
+(section Maximum Current Densities):
+
+- PAD from the pad bar to the islands carries the whole current, so the
+  four island lines are 2 um wide each, 8 um in all;
+- each DRN_i carries the current over the finger count, 2 mA, on a 1 um
+  Metal2 line, through its contacts, its Via1 columns and the Metal1 on
+  either side of them;
+- each island's path to PAD carries the share of the two fingers that face
+  it, 4 mA, through its contacts, its Via1 and its Metal2 line;
+- each source carries the share of the fingers beside it, through the
+  PCell's contacts and its Via1 and Via2 stack to the ring strip.
+
+The PAD line to the core-side edge carries only the input block's current
+and is exempt by name in the check. The generator writes, beside the GDS,
+each line across which a net's current flows and each cut array on the
+path, with its current (``build/gds/kuio_drv_npbal.lines.json``). ``make
+electromigration`` (part of ``make check``) runs ``python -m
+kuballast.electromigration`` on them. The check sums the net's metal across
+each line on every layer, counts the cuts of each array, and fails where
+either falls short. It also fails a line or array that is no true cut of its
+net, and a PAD pin that no declared path ends in, so that no current
+escapes the count.
+
+In the run of ``make check`` that landed the driver repair, every item
+passed, with these least margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Least margin
+     - Place
+     - Size
+     - Current
+   * - PAD
+     - 0.0 %
+     - each island line above the pad bar (y 3.5 um)
+     - 2.0 um of Metal2
+     - 4 mA
+   * - DRN0 to DRN7
+     - 0.0 %
+     - each DRN line between the arrays (y 45.985 um)
+     - 1.0 um of Metal2
+     - 2 mA
+   * - IOVSS
+     - 27.5 %
+     - the contacts of each shared NMOS source (first at x 23.53 um)
+     - 17 contacts
+     - 4 mA
+   * - IOVDD
+     - 207.5 %
+     - the contacts of each shared PMOS source (first at x 23.53 um)
+     - 41 contacts
+     - 4 mA
+
+The Metal2 lines are drawn exactly at the width that the rated current
+needs, so the block's least margin is 0.0 %. The largest rated current that
+the outline carries is 20.4 mA. The PCell's 17 contacts on a shared NMOS
+source bind it, and the generator refuses 20.41 mA with a message that
+names them.
 
 Netlists
 --------
@@ -170,20 +297,27 @@ This writes ``build/gds/kuio_drv_npbal.gds`` and
 that the Python package psutil is missing each time it loads; the warning
 does not affect the layout. Two builds give the same bytes.
 
+This also writes ``build/gds/kuio_drv_npbal.lines.json`` for the
+conductor check.
+
 The generator's parameters are the finger count, the NMOS and PMOS finger
-widths, the gate length, the bridge's STI gap and the landing. It refuses
-each of these with a message:
+widths, the gate length, the bridge's STI gap, the landing, the island
+width and the rated current. It refuses each of these with a message:
 
 - a finger count that is odd, below 2, or too large for the pitch (ten
   fingers do not fit beside the gate drivers);
 - a gate length below the kit's hv minimum (0.45 um);
 - a finger width below 0.49 um, which a Via1 column needs, or one whose
   array and guard ring would reach past its Metal3 strip (14.5 um for the
-  NMOS, 19.5 um for the PMOS);
+  NMOS, 18.76 um for the PMOS, whose gate bus rises over the island
+  rings);
 - a bridge gap below the kit's Activ spacing;
 - a landing that puts ``y_drv`` past the top of the IOVDD strip, into the
   gap between the two IOVDD strips, or so close above the gap that a strip
-  piece under ``y_drv`` is thinner than its layer allows.
+  piece under ``y_drv`` is thinner than its layer allows;
+- an island narrower than the kit's DCPDiode stripe;
+- a rated current that is not positive, or that a conductor of the drawn
+  outline cannot carry (above 20.4 mA with the default fingers).
 
 Slot join test cell
 -------------------
@@ -204,41 +338,61 @@ The finger widths were chosen with a schematic-level probe,
 ``python -m kuballast.blocks.probe`` (``make probe``, part of ``make
 check``). It converts the hand CDL to ngspice and simulates it with the
 bridge model, in one deck with the kit's sg13g2_IOPadOut16mA from the kit's
-I/O SPICE netlist. At tt it measures the DC current at PAD with PAD held at
-the rail opposite to the one driven, and 0.4 V from the driven rail. At ss
-and tt it searches, by bisection in ten steps between 10 MHz and 2 GHz, the
-highest rate of a square wave on PGATE and NGATE (0.2 ns edges) at which PAD
-swings from at most 10 % to at least 90 % of vddio into cpad in every half
-period after the first two periods. It passes when the driver's current is
-at least the kit cell's in both directions and the ss rate meets the
-specification's row ``toggle_npbal``. In the run of ``make check`` that
-landed the driver it gave:
+I/O SPICE netlist. The hand CDL has no P+ island diodes, so the probe
+measures each P+ island on PAD in the driver's GDS (``--gds``, by default
+``build/gds/kuio_drv_npbal.gds``) and adds one of the kit's ``dpantenna``
+diodes of the island's size from PAD to IOVDD. The bridge model's well
+junction follows the drawn island width (its ``island`` parameter, 1.26 um
+by default). At tt the probe measures the DC current at PAD with PAD held
+at the rail opposite to the one driven, and 0.4 V from the driven rail. At
+ss and tt it searches, by bisection in ten steps between 10 MHz and 2 GHz,
+the highest rate of a square wave on PGATE and NGATE (0.2 ns edges) at
+which PAD swings from at most 10 % to at least 90 % of vddio into cpad in
+every half period after the first two periods. It passes when the driver's
+current is at least the kit cell's in both directions and the ss rate meets
+the specification's row ``toggle_npbal``.
+
+The table gives the figures of the run of ``make check`` that landed the
+first drawing (0.34 um islands, no island diodes in the deck) and of the
+run that landed the driver repair (1.26 um islands, four island diodes of
+70.56 um² in all).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (probe)
-     - kuio_drv_npbal
+     - kuio_drv_npbal, first drawing
+     - kuio_drv_npbal, repair
      - sg13g2_IOPadOut16mA
    * - tt sink, PAD at 3.3 V
+     - 26.03 mA
      - 26.03 mA
      - 16.01 mA
    * - tt source, PAD at 0 V
      - 22.18 mA
+     - 22.18 mA
      - 15.98 mA
    * - tt sink, PAD at 0.4 V
+     - 7.74 mA
      - 7.74 mA
      - 6.70 mA
    * - tt source, PAD at 2.9 V
      - 5.60 mA
+     - 5.60 mA
      - 5.52 mA
    * - toggle rate into 10 pF, ss
+     - 130 MHz
      - 130 MHz
      - 113 MHz
    * - toggle rate into 10 pF, tt
      - 203 MHz
+     - 202 MHz
      - 158 MHz
 
+An ngspice run of the four kit ``dpantenna`` diodes alone, made by hand
+while the probe was changed and not part of ``make check``, gave 63 fF at 0
+V and 36 fF at 3.3 V of reverse bias, under 1 % of cpad. That load moves the
+tt rate by one step of the search.
 The driver's figures take ``rsh_nwell`` at 1000 Ohm per square (tt) and
 1500 Ohm per square (ss). The kit cell's toggle rates are taken without its
 ``dantenna`` diodes (the clamp gate's and the pad's N+ diodes, under 1 % of
@@ -251,8 +405,8 @@ extraction, against the locked rows, are still to come.
 What signoff judges
 -------------------
 
-signoff's drc, lef and original pass on kuio_drv_npbal, and its drc passes
-on the join. signoff holds no NWell bridge in a netlist that it compares or
+signoff's drc, lef, original and rebuilt pass on kuio_drv_npbal, and its drc
+passes on the join. signoff holds no NWell bridge in a netlist that it compares or
 simulates, so its lvs refuses the driver's schematic ("the schematic holds
 ideal elements, which can't be drawn"). The driver's ``[[cell]]`` entry
 names the project's own extraction by ``extracted``, so that no check ever

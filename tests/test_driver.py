@@ -506,29 +506,25 @@ def _narrowed(gds, tmp_path, centre, half, step):
     return _edit(gds, tmp_path / f"narrow_{centre}_{step}.gds", "Metal2", change)
 
 
-@pytest.mark.parametrize("step, passes", [(0, True), (10, False)])
-def test_pad_line_at_and_past_limit(built, checked, tmp_path, step, passes):
+@pytest.mark.parametrize("name, step, passes", [
+    ("PAD line 0 above the pad bar", 0, True),
+    ("PAD line 0 above the pad bar", 10, False),
+    ("DRN3 Metal2 between the arrays", 0, True),
+    ("DRN3 Metal2 between the arrays", 10, False),
+])
+def test_line_at_and_past_limit(built, checked, tmp_path, name, step, passes):
     gds, drawn = built
-    line = next(line for line in drawn.lines if line.name == "PAD line 0 above the pad bar")
+    line = next(line for line in drawn.lines if line.name == name)
     half = round(line.current / kit.current_densities()["Metal2"] * 500)
     centre = round((line.x0 + line.x1) * 500)
-    print(f"PAD line 0 {2 * half - step} nm wide for {line.current:g} mA")
+    print(f"{name}: {2 * half - step} nm of Metal2 for {line.current:g} mA")
     report, items, _ = _results(_narrowed(gds, tmp_path, centre, half, step), drawn) if step else checked
-    assert items["PAD line 0 above the pad bar"].passed is passes
-    assert items["PAD lines above the pad bar"].passed is passes
+    assert items[name].passed is passes
     assert report.passed is passes
 
-
-@pytest.mark.parametrize("step, passes", [(0, True), (10, False)])
-def test_drain_line_at_and_past_limit(built, checked, tmp_path, step, passes):
-    gds, drawn = built
-    line = next(line for line in drawn.lines if line.name == "DRN3 Metal2 between the arrays")
-    half = round(line.current / kit.current_densities()["Metal2"] * 500)
-    centre = round((line.x0 + line.x1) * 500)
-    print(f"DRN3 line {2 * half - step} nm wide for {line.current:g} mA")
-    report, items, _ = _results(_narrowed(gds, tmp_path, centre, half, step), drawn) if step else checked
-    assert items["DRN3 Metal2 between the arrays"].passed is passes
-    assert report.passed is passes
+    # the PAD line's share of the whole current fails with it
+    if line.net == "PAD":
+        assert items["PAD lines above the pad bar"].passed is passes
 
 
 @pytest.mark.parametrize("short, passes", [(0, True), (1, False)])

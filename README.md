@@ -6,7 +6,7 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
-The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, and IOVDD-level gate drivers that break before they make. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. Its own NWell LVS, extraction, Liberty and benches are still to come (Driver block kuio_drv_npbal).
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. Its own NWell LVS, extraction, Liberty and benches are still to come (Driver block kuio_drv_npbal).
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -58,7 +58,9 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 | ss (1.08 V, 125 C) | 0.302 ns | 7.136 ns |
 | ff (1.32 V, -40 C) | 0.128 ns | 7.633 ns |
 
-`make probe` simulates the driver's hand CDL beside the kit's sg13g2_IOPadOut16mA in ngspice (`python -m kuballast.blocks.probe`). It fails unless the driver's PAD current at tt is at least the kit cell's in both directions and its toggle rate into cpad at ss meets the specification's row `toggle_npbal` (Driver block kuio_drv_npbal, section Drive and toggle rate).
+`make electromigration` runs the conductor check (`python -m kuballast.electromigration`) on every driver. The generator writes, beside the driver's GDS, the lines across which each net of the output path carries its current and the contact and via arrays on the path, each with its share of the rated current. The check sums the net's metal across each line, counts each array's cuts, and fails below the kit's current densities, on a line or array that is not a true cut of its net, and on a PAD pin that no declared path reaches (Driver block kuio_drv_npbal, section Rated current).
+
+`make probe` simulates the driver's hand CDL, with the P+ island diodes measured in its GDS, beside the kit's sg13g2_IOPadOut16mA in ngspice (`python -m kuballast.blocks.probe`). It fails unless the driver's PAD current at tt is at least the kit cell's in both directions and its toggle rate into cpad at ss meets the specification's row `toggle_npbal` (Driver block kuio_drv_npbal, section Drive and toggle rate).
 
 Run the tests with:
 
@@ -66,7 +68,7 @@ Run the tests with:
 make check
 ```
 
-This rebuilds every cell and its views from source as `make` does, places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds every cell and its views from source as `make` does, runs the conductor check (`make electromigration`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -74,7 +76,7 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot join cell and the driver's schematic probe), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot floorplan table, the slot join cell and the driver's schematic probe), `electromigration.py` (the conductor check of the drivers' output path), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
 | `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
 | `models/` | the NWell ballast bridge model `kuio_nwbal.lib` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
