@@ -537,7 +537,6 @@ class Driver:
         rules, frame, params = self.rules, self.frame, self.params
         n_width, p_width = nm(params.nmos_width), nm(params.pmos_width)
         columns = self.array_columns(n_width)
-        self.columns = columns
         self.x0 = x0 = ARRAY_LEFT
         self.y_n = y_n = frame.y_nmos
         self.y_p = y_p = frame.y_pmos
@@ -572,8 +571,6 @@ class Driver:
                 self.cut_array(f"DRN{finger} NMOS drain contacts", f"DRN{finger}", share, "Cont",
                                db.Box(x0 + drain[0], y_n, x0 + drain[1], y_n + n_width), (drain_end, tap_end),
                                drain_contacts)
-            self.pad_ends = getattr(self, "pad_ends", [])
-            self.pad_ends.append(island)
             centre = island.center()
             self.cut_array(f"PAD N+ island {j} contacts", "PAD", pair, "Cont", island,
                            (end("Activ", centre.x, centre.y), end("Metal2", centre.x, centre.y)), island_contacts)
