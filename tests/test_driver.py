@@ -542,3 +542,24 @@ def test_via_array_at_and_past_limit(built, tmp_path, short, passes):
     report, items, _ = _results(_edit(gds, tmp_path / f"vias_{keep}.gds", "Via1", change), drawn)
     assert items[array.name].passed is passes
     assert report.passed is passes
+
+
+def test_no_n_plus_on_pad_in_the_substrate(built):
+    gds, _ = built
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(driver.CELL)
+    l2n, layers = lef.conductor_nets(layout, top, lef.CONDUCTORS)
+    pad = l2n.probe_net(layers["Metal2"], db.Point(40000, 1500))
+    diffusion = l2n.shapes_of_net(pad, layers["diffusion"], True).merged()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(f"{name}.drawing")))).merged()
+
+    # every diffusion on PAD is an island inside a well, N+ or P+
+    outside = diffusion - region("NWell")
+    n_plus = diffusion - region("pSD")
+    print(f"{diffusion.count()} diffusions on PAD, {n_plus.count()} of them N+, {outside.count()} outside a well")
+    assert diffusion.count() == DEFAULT.fingers
+    assert n_plus.count() == DEFAULT.fingers // 2
+    assert outside.is_empty(), "an N+ diffusion on PAD lies in the substrate, an unballasted NPN"
