@@ -636,3 +636,49 @@ def test_command_runs_as_module(tmp_path):
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[-1] == "electromigration: PASS"
+
+
+# several far ends
+
+def fan() -> dict:
+    """A PAD bar with two 3 um Metal2 branches up to two Activ islands, each through its own Via1 and Cont."""
+    shapes = {"Metal2": [(2, 0, 18, 3)], "Metal1": [], "Via1": [], "Activ": [], "Cont": []}
+    for x in (3.0, 12.0):
+        shapes["Metal2"].append((x, 3, x + 3, 24))
+        shapes["Metal1"].append((x, 20, x + 3, 30))
+        shapes["Via1"] += grid(4, x + 0.2, 20.5, 0.19, 0.6, 4)
+        shapes["Activ"].append((x, 25, x + 3, 30))
+        shapes["Cont"] += grid(4, x + 0.2, 25.5, 0.16, 0.5, 4)
+    return shapes
+
+
+def fan_line(*islands) -> em.Line:
+    ends = (em.End("Metal2", 10, 1.5), *(em.End("Activ", x, 27.5) for x in islands))
+    return em.Line("PAD fan", "PAD", 12.0, 0, 10, WIDTH, 10, ends)
+
+
+def test_line_counts_every_branch_to_a_far_end(tmp_path):
+    gds = draw(tmp_path / "fan.gds", fan(), PAD_LABEL, PAD_PIN)
+
+    # both islands as far ends: both 3 um branches count, 12 mA at 2 mA/um
+    report, _ = run(gds, declare([fan_line(4.5, 13.5)]))
+    print(f"two far ends: {only(report, 'PAD fan').capacity} mA")
+    assert report.passed and only(report, "PAD fan").capacity == 12.0
+
+    # one island as far end, in either order of the branches: the other branch joins no end and is left out
+    for island in (4.5, 13.5):
+        report, text = run(gds, declare([fan_line(island)]))
+        print(f"far end at x {island}: {only(report, 'PAD fan').capacity} mA")
+        assert only(report, "PAD fan").capacity == 6.0 and not report.passed
+        assert "left out, joining no end: Metal2 3.000 um" in text
+
+
+def test_near_end_beside_a_far_end_is_no_true_cut(tmp_path):
+    gds = draw(tmp_path / "fan.gds", fan(), PAD_LABEL, PAD_PIN)
+
+    # a far end on the bar lies on the near side, so the line cuts nothing between them
+    line = replace(fan_line(4.5, 13.5), ends=(em.End("Metal2", 10, 1.5), em.End("Activ", 4.5, 27.5),
+                                               em.End("Metal2", 16, 1.5)))
+    report, text = run(gds, declare([line]))
+    assert not report.passed
+    assert "no true cut" in text
