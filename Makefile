@@ -15,9 +15,9 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
+.PHONY: all cells extract nwell_lvs ballast characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
 
-all: verilog
+all: verilog nwell_lvs
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv --clear $(VENV)
@@ -32,6 +32,17 @@ cells: $(VENV)/installed
 # driver is left out, because Magic joins its drains to PAD through the bridge wells
 extract: cells
 	$(call timed,extraction,rm -rf build/extracted && signoff extract signoff/kuio.toml $(ROW_CELLS))
+
+# compare each ballasted driver with its CDL in the kit's LVS runset with the NWell bridge step,
+# and write the own netlist that its extracted entry names
+nwell_lvs: cells
+	$(call timed,NWell bridge LVS,rm -rf build/lvs build/own && $(foreach block,$(BLOCKS),\
+		$(PY) -m kuballast.nwell_lvs run $(block) --own &&) true)
+
+# measure each finger's ballast from the layout at every corner, against the spread row
+ballast: $(VENV)/installed $(BLOCK_GDS)
+	$(call timed,ballast check,$(foreach block,$(BLOCKS),\
+		$(PY) -m kuballast.ballast build/gds/$(block).gds --row ballast_spread_$(subst kuio_drv_,,$(block)) &&) true)
 
 characterize: extract
 	$(call timed,characterisation,rm -rf build/characterize build/lib && $(PY) -m kuballast.characterize $(ROW_CELLS))
@@ -110,6 +121,7 @@ signoff:
 
 check: all
 	$(MAKE) --no-print-directory electromigration
+	$(MAKE) --no-print-directory ballast
 	$(MAKE) --no-print-directory bank_core
 	$(MAKE) --no-print-directory sta
 	$(MAKE) --no-print-directory probe

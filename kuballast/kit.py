@@ -763,3 +763,46 @@ def diode_junction(cell: str, kit: str = DEFAULT_KIT, gds_path=None) -> Junction
     """Junction stripes of a kit pad diode: the Activ under Recog.diode, in um."""
     return _diode_junction(_kit_file(kit, gds_path, IO_GDS), cell,
                            layer("Activ.drawing", kit), layer("Recog.diode", kit))
+
+
+# Interconnect resistance
+
+# the kit's typical interconnect technology file, CONDUCTOR and VIA entries
+INTERCONNECT_TYP = Path("libs.tech/parasitics/itf/sg13g2_typ.itf")
+
+
+@lru_cache(maxsize=None)
+def _interconnect(path: str) -> dict[tuple[str, str], dict[str, str]]:
+    # drop "$" comments, then read every "KIND name { KEY=VALUE ... }" entry
+    text = re.sub(r"\$[^\n]*", "", _read_text(path))
+    entries = {}
+    for kind, name, body in re.findall(r"^[ \t]*(CONDUCTOR|VIA|DIELECTRIC)[ \t]+(\S+)[ \t]*\{([^}]*)\}", text, re.M):
+        if kind != "DIELECTRIC" and (kind, name) in entries:
+            raise KitError(f"{kind} {name} appears twice in {path}")
+        entries[(kind, name)] = dict(re.findall(r"(\w+)\s*=\s*(\S+)", body))
+    return entries
+
+
+def _interconnect_value(path: str, kind: str, name: str, key: str) -> float:
+    entry = _interconnect(path).get((kind, name))
+    if entry is None:
+        raise KitError(f"{kind} {name} is missing in {path}")
+    if key not in entry:
+        raise KitError(f"{kind} {name} in {path} has no {key}")
+    try:
+        value = float(entry[key])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"{key} of {kind} {name} in {path} is not a positive number: {entry[key]}")
+    return value
+
+
+def sheet_resistance(conductor: str, kit: str = DEFAULT_KIT, itf_path=None) -> float:
+    """Typical sheet resistance of a conductor in ohm per square (CONDUCTOR RPSQ)."""
+    return _interconnect_value(_kit_file(kit, itf_path, INTERCONNECT_TYP), "CONDUCTOR", conductor, "RPSQ")
+
+
+def cut_resistance(via: str, kit: str = DEFAULT_KIT, itf_path=None) -> float:
+    """Typical resistance of one cut of a via in ohm (VIA RPV); the contact to Activ is ContIntActiv."""
+    return _interconnect_value(_kit_file(kit, itf_path, INTERCONNECT_TYP), "VIA", via, "RPV")

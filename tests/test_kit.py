@@ -521,3 +521,56 @@ def test_diode_junction_without_stripes_fails(tmp_path):
         kit.diode_junction("sg13g2_DCPDiode", gds_path=path)
     with pytest.raises(kit.KitError, match="nokit"):
         kit.diode_junction("sg13g2_DCPDiode", kit="nokit")
+
+
+# interconnect resistance
+
+INTERCONNECT = Path("libs.tech/parasitics/itf/sg13g2_typ.itf")
+
+
+def test_interconnect_resistance_matches_kit_file():
+    text = kit_file(INTERCONNECT).read_text()
+
+    # read the entries straight from the file's text
+    for kind, name, key, reader in (("CONDUCTOR", "Metal1", "RPSQ", kit.sheet_resistance),
+                                    ("CONDUCTOR", "Metal2", "RPSQ", kit.sheet_resistance),
+                                    ("VIA", "ContIntActiv", "RPV", kit.cut_resistance),
+                                    ("VIA", "Via1", "RPV", kit.cut_resistance)):
+        written = float(re.search(rf"^{kind}\s+{name}\s+\{{[^}}]*\b{key}=(\S+)", text, re.M).group(1))
+        print(f"{kind} {name}: {key} {reader(name)}, the file says {written}")
+        assert reader(name) == written
+    assert (kit.sheet_resistance("Metal1"), kit.sheet_resistance("Metal2")) == (0.110, 0.088)
+    assert (kit.cut_resistance("ContIntActiv"), kit.cut_resistance("Via1"), kit.cut_resistance("Cont")) == (17, 9, 15)
+
+
+@pytest.mark.parametrize("entry, old, new, reader, name, reason", [
+    ("VIA Via1 ", "Via1", "Via9", kit.cut_resistance, "Via1", "VIA Via1 is missing in"),
+    ("CONDUCTOR Metal1 ", "RPSQ=0.110", "", kit.sheet_resistance, "Metal1", "CONDUCTOR Metal1 in .* has no RPSQ"),
+    ("VIA ContIntActiv ", "RPV=17.0", "RPV=seventeen", kit.cut_resistance, "ContIntActiv",
+     "RPV of VIA ContIntActiv in .* is not a positive number: seventeen"),
+    ("CONDUCTOR Metal2 ", "RPSQ=0.088", "RPSQ=-0.088", kit.sheet_resistance, "Metal2",
+     "RPSQ of CONDUCTOR Metal2 in .* is not a positive number: -0.088"),
+    ("VIA Via2 ", "Via2", "Via1", kit.cut_resistance, "Via1", "VIA Via1 appears twice in"),
+    ("CONDUCTOR Metal2 ", "CONDUCTOR", "$ CONDUCTOR", kit.sheet_resistance, "Metal2", "CONDUCTOR Metal2 is missing in"),
+])
+def test_garbled_interconnect_file_fails(tmp_path, entry, old, new, reader, name, reason):
+    # edit the one line of the entry
+    lines = kit_file(INTERCONNECT).read_text().splitlines(keepends=True)
+    found = [k for k, line in enumerate(lines) if line.startswith(entry)]
+    assert len(found) == 1 and old in lines[found[0]], f"no single '{entry}' line holding '{old}'"
+    lines[found[0]] = lines[found[0]].replace(old, new, 1)
+    path = tmp_path / "typ.itf"
+    path.write_text("".join(lines))
+    print(f"{entry.strip()}: '{old}' made '{new}', reading {name}")
+    with pytest.raises(kit.KitError, match=reason) as error:
+        reader(name, itf_path=path)
+    assert str(path) in str(error.value)
+
+
+def test_interconnect_of_missing_file_fails(tmp_path):
+    path = tmp_path / "none.itf"
+    print(f"interconnect values from {path} and from kit nokit")
+    with pytest.raises(kit.KitError, match=f"cannot read {re.escape(str(path))}"):
+        kit.sheet_resistance("Metal1", itf_path=path)
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.cut_resistance("Via1", "nokit")
