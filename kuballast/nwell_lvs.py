@@ -35,6 +35,9 @@ MOS_ORDER = (db.DeviceClassMOS4Transistor.TERMINAL_D, db.DeviceClassMOS4Transist
              db.DeviceClassMOS4Transistor.TERMINAL_S, db.DeviceClassMOS4Transistor.TERMINAL_B)
 PAIRED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
+# Print this many mismatched nets and devices.
+SHOWN = 12
+
 # Let klayout run this long on one cell; the driver took about 2 s.
 TIMEOUT_S = 600
 
@@ -378,8 +381,10 @@ def describe(result: Result) -> list[str]:
     for bridge in sorted(result.bridges, key=lambda b: (b.a, b.b)):
         out.append(f"own lvs:   {BRIDGE} {bridge.a} to {bridge.b}, bulk {bridge.bulk}, "
                    f"w {bridge.w:g} um l {bridge.l:g} um")
-    for problem in result.problems:
+    for problem in result.problems[:SHOWN]:
         out.append(f"own lvs:   {problem}")
+    if len(result.problems) > SHOWN:
+        out.append(f"own lvs:   and {len(result.problems) - SHOWN} more in {result.report}")
     return out
 
 
