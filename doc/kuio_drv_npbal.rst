@@ -155,7 +155,7 @@ NMOS.
        the PMOS well, each P+ one inside a 0.4 um N+ ring 0.36 um away
    * - Bridge resistance, ``rsh_nwell * l / w``
      - 166.7 Ohm at tt (1000 Ohm per square), 250 Ohm at ss (1500), 116.7
-       Ohm at ff (700)
+       Ohm at ff (700); section Ballast gives each finger's whole path
 
 The library assumes ``rsh_nwell`` for each corner, because the kit
 publishes no NWell sheet resistance, so every resistance above depends on
@@ -402,15 +402,156 @@ diodes' internal node. With 12 um PMOS fingers the driver sourced 5.00 mA at
 probe is a schematic check of the sizing. The driver's benches on its own
 extraction, against the locked rows, are still to come.
 
+NWell LVS and own netlist
+-------------------------
+
+The kit's LVS runset cannot see a bridge. Its derivations make every N+
+diffusion in NWell a tap, and its connections join the NWell to each tap,
+so on the drawn driver it joins every DRN_i to PAD through the bridge
+wells. The project's runset ``lvs/kuio_ballast.lvs`` is the kit's top
+deck with one step inserted after the kit's last derivation and before its
+first connection (``lvs/kuio_nwbal_step.lvs``). The step takes each NWell
+that carries a ``kuio_nwbal`` text and holds two or more N+ diffusions, cuts
+one body for each tap and island that face each other inside it, removes the
+well from the kit's ``nwell_drw`` and extracts each body as a ``kuio_nwbal``
+resistor with its substrate terminal. ``w`` is the length over which tap and
+island face each other and ``l`` the STI gap between them. The comparison
+matches ``w`` and ``l`` within 1 nm and leaves the resistance out, because
+the well's sheet resistance is the corner's ``rsh_nwell``. The kit's I/O
+fillers and corner draw two N+ strips in a guard well too, and without the
+text the step would take them for bridges.
+
+The deck is generated from the kit's deck and reads the kit's rule-deck
+files from ``$PDK_ROOT``. Do not edit it. After a kit update, regenerate and
+commit it:
+
+.. code-block:: sh
+
+   python -m kuballast.nwell_lvs generate
+
+``make nwell_lvs`` (part of ``make`` and so of ``make check``) compares the
+driver with ``cells/kuio_drv_npbal.cdl`` and fails on a mismatch, naming
+the unpaired nets and devices. It refuses a deck that differs from what the
+kit's deck gives now. On a match it writes the own netlist
+``build/own/kuio_drv_npbal.spice``, the path that the driver's ``extracted``
+entry names. The own netlist holds the matched layout devices with the
+schematic's port order, net names and device names, and one ``kuio_nwbal``
+instance with its drawn ``w`` and ``l`` for each bridge. It holds no wiring
+capacitance yet. A deck that uses it loads ``models/kuio_nwbal.lib``.
+
+.. code-block:: sh
+
+   python -m kuballast.nwell_lvs run kuio_drv_npbal --own
+
+.. list-table:: NWell LVS of the drawn driver (fresh-clone CI run of the ballast change)
+   :header-rows: 1
+
+   * - Extracted
+     - Count
+     - Size
+   * - ``kuio_nwbal``, DRN_i to PAD, bulk IOVSS
+     - 8, one for each DRN_i
+     - ``w`` 6 um, ``l`` 1 um
+   * - sg13_hv_nmos
+     - 14
+     - the eight fingers and six gate-driver devices
+   * - sg13_hv_pmos
+     - 14
+     - the eight fingers and six gate-driver devices
+
+The comparison takes about 3 s.
+
+Ballast
+-------
+
+``make ballast`` (part of ``make check``) measures each output finger's
+ballast in the drawn GDS (``python -m kuballast.ballast``). It is the
+resistance from the finger's drain diffusion to the PAD pin with that finger
+alone conducting, as when one finger triggers first under stress. The model
+is named beside every figure. It is the sum of:
+
+- the bridge, ``rsh_nwell * l / w``;
+- the drain's, the tap's and the island's contacts, and the island's Via1
+  array, each in parallel;
+- the Metal1 strap from drain to tap, and the PAD Metal2 line from the
+  island's Via1 array straight to the PAD pin, counted in squares.
+
+Contacts, vias and metal take the kit's typical values (the kit's typical
+interconnect technology file, CONDUCTOR and VIA entries: 17 Ohm a contact,
+9 Ohm a Via1, 0.110 Ohm per square of Metal1 and 0.088 of Metal2) at every
+corner. Only ``rsh_nwell`` changes with the corner, so the spread is
+largest at ff. The check counts the output NMOS devices of the layout
+independently of the markers and fails unless it measured one bridge for
+each, so a bridge well that lost its text fails instead of dropping out.
+It fails when the spread (greatest - least) / least passes the
+specification's row ``ballast_spread_npbal`` at any corner.
+
+.. list-table:: Ballast of each finger (make ballast, fresh-clone CI run of the ballast change)
+   :header-rows: 1
+
+   * - Corner
+     - ``rsh_nwell``
+     - Each of the 8 fingers
+     - Spread
+   * - tt
+     - 1000 Ohm per square
+     - 169.94 Ohm
+     - 0.0 %
+   * - ss
+     - 1500 Ohm per square
+     - 253.28 Ohm
+     - 0.0 %
+   * - ff
+     - 700 Ohm per square
+     - 119.94 Ohm
+     - 0.0 %
+
+Each finger's 3.28 Ohm beside its bridge is 1 Ohm of drain contacts (17),
+1 Ohm of tap contacts (17), 0.33 Ohm of island contacts (51), 0.21 Ohm of
+Via1 (42), 0.03 Ohm of Metal1 strap (0.23 squares) and 0.70 Ohm of Metal2
+(8 squares from the island to the pad bar). The four wells are drawn alike
+and mirrored fingers face each island from either side, so every finger's
+path has the same parts. The library's assumed ``rsh_nwell`` sets 97 to 98 %
+of each figure.
+
+``l / w`` counts 0.1667 squares for the drawn bridge. A two-dimensional
+Laplace solve of the STI gap, with the well running 0.62 um past both ends
+of tap and island as drawn, gives 0.1557 squares (the test
+``test_laplace_solve_of_the_drawn_bridge``), so the model reads the bridge
+about 7 % high. The well's depth is not modelled either.
+
+Planted faults
+--------------
+
+Two faults are planted in a copy of the project by signoff's faults check.
+Each patch changes the generator, and each entry's build redraws the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - One finger's bridge is 0.3 um short
+     - ``tests/faults/short_bridge.patch``
+     - the ballast check, with a spread near 42 % at each corner
+   * - The first P+ island is wired to its PMOS drain, which joins PAD to DRN0
+     - ``tests/faults/pmos_island_to_drain.patch``
+     - the NWell LVS, which extracts bridge 0 from PAD to PAD
+
 What signoff judges
 -------------------
 
 signoff's drc, lef, original and rebuilt pass on kuio_drv_npbal, and its drc
-passes on the join. signoff holds no NWell bridge in a netlist that it compares or
-simulates, so its lvs refuses the driver's schematic ("the schematic holds
-ideal elements, which can't be drawn"). The driver's ``[[cell]]`` entry
-names the project's own extraction by ``extracted``, so that no check ever
-simulates Magic's netlist, in which each drain is joined to PAD through its
-well and no ballast is left. The own extraction, the project's NWell LVS,
-the ballast check and the driver's benches are still to be built; each
-open item has its row on the pending list.
+passes on the join. signoff holds no NWell bridge in a netlist that it
+compares or simulates. Its lvs refuses the driver's schematic ("the
+schematic holds ideal elements, which can't be drawn"), its pex cannot read
+the own netlist ("XRB0 has 3 nodes, and kuio_nwbal is not defined"), and the
+``ballast`` bench, which names the driver, stops at the same words. The
+driver's ``[[cell]]`` entry names the own netlist by ``extracted``, so that
+no check ever simulates Magic's netlist, in which each drain is joined to
+PAD through its well and no ballast is left. These three items are
+``tool:`` rows on the pending list, and the NWell LVS and the ballast check
+in ``make check`` stand in for them. signoff's faults check catches both
+planted faults. The driver's Verilog model, Liberty views and benches are
+still to be built, and each open item has its row on the pending list.

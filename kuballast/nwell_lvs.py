@@ -30,16 +30,15 @@ INCLUDE = re.compile(r"^(?P<indent>\s*)# %include rule_decks/(?P<name>[\w.]+)\s*
 MATCHED = "INFO : Congratulations! Netlists match."
 MISMATCHED = "ERROR : Netlists don't match"
 
-# Count a pair of symmetric nets, such as two drain nets that could swap, as paired.
+# write MOS terminals in SPICE order
 MOS_ORDER = (db.DeviceClassMOS4Transistor.TERMINAL_D, db.DeviceClassMOS4Transistor.TERMINAL_G,
              db.DeviceClassMOS4Transistor.TERMINAL_S, db.DeviceClassMOS4Transistor.TERMINAL_B)
+
+# Count a pair of symmetric nets, such as two drain nets that could swap, as paired.
 PAIRED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 # Print this many mismatched nets and devices.
 SHOWN = 12
-
-# Let klayout run this long on one cell; the driver took about 2 s.
-TIMEOUT_S = 600
 
 
 class LvsError(Exception):
@@ -55,7 +54,7 @@ def generate(kit_deck: str, kit_name: str = kit.DEFAULT_KIT) -> str:
     for name in (BEFORE_STEP, AFTER_STEP):
         if names.count(name) != 1:
             raise LvsError(f"the kit's LVS deck includes rule_decks/{name} {names.count(name)} times, not once; "
-                           f"regenerate the step's place by hand")
+                           f"so the bridge step has no place; place it by reading the kit's deck")
     if names.index(BEFORE_STEP) + 1 != names.index(AFTER_STEP):
         raise LvsError(f"the kit's LVS deck no longer includes rule_decks/{AFTER_STEP} right after {BEFORE_STEP}, "
                        f"so the bridge step has no place between derivations and connections")
@@ -120,8 +119,7 @@ class Result:
     netlist: Path | None = None
 
 
-def klayout(deck: Path, gds: Path, cell: str, work: Path, options: list[str], timeout: float,
-            kit_name: str) -> str:
+def klayout(deck: Path, gds: Path, cell: str, work: Path, options: list[str], kit_name: str) -> str:
     """Run the deck in batch mode on one cell; return what it printed, and fail on any stop."""
     for what, path in (("layout", gds), ("LVS deck", deck)):
         if not path.is_file():
@@ -136,11 +134,9 @@ def klayout(deck: Path, gds: Path, cell: str, work: Path, options: list[str], ti
         command += ["-rd", option]
     env = dict(os.environ, PDK_ROOT=str(kit.kit_dir(kit_name).parent))
     try:
-        done = subprocess.run(command, env=env, capture_output=True, text=True, timeout=timeout, cwd=work)
+        done = subprocess.run(command, env=env, capture_output=True, text=True, cwd=work)
     except FileNotFoundError:
         raise LvsError("klayout is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LvsError(f"klayout ran past {timeout:g} s on {cell}") from None
     output = done.stdout + done.stderr
     (work / f"{cell}.out").write_text(output)
     if done.returncode != 0:
@@ -149,7 +145,7 @@ def klayout(deck: Path, gds: Path, cell: str, work: Path, options: list[str], ti
     return output
 
 
-def run(gds: Path, schematic: Path, cell: str, work: Path, deck: Path = DECK, timeout: float = TIMEOUT_S,
+def run(gds: Path, schematic: Path, cell: str, work: Path, deck: Path = DECK,
         kit_name: str = kit.DEFAULT_KIT) -> Result:
     """Compare one cell with its schematic; write the report, log and netlist under work, by absolute path."""
     gds, schematic, deck, work = (Path(p).resolve() for p in (gds, schematic, deck, work))
@@ -162,7 +158,7 @@ def run(gds: Path, schematic: Path, cell: str, work: Path, deck: Path = DECK, ti
     # pass absolute paths, because relative ones were seen to say match and write nothing
     start = time.monotonic()
     output = klayout(deck, gds, cell, work, [f"schematic={schematic}", f"report={report}",
-                                             f"target_netlist={netlist}"], timeout, kit_name)
+                                             f"target_netlist={netlist}"], kit_name)
     seconds = time.monotonic() - start
 
     # decide from the verdict and the files written
@@ -181,13 +177,13 @@ def run(gds: Path, schematic: Path, cell: str, work: Path, deck: Path = DECK, ti
     return result
 
 
-def extract(gds: Path, cell: str, work: Path, deck: Path = DECK, timeout: float = TIMEOUT_S,
+def extract(gds: Path, cell: str, work: Path, deck: Path = DECK,
             kit_name: str = kit.DEFAULT_KIT) -> dict[str, int]:
     """Extract one cell without a schematic; return the count of devices of each model."""
     gds, deck, work = (Path(p).resolve() for p in (gds, deck, work))
     netlist = work / f"{cell}.cir"
     netlist.unlink(missing_ok=True)
-    klayout(deck, gds, cell, work, ["net_only=true", f"target_netlist={netlist}"], timeout, kit_name)
+    klayout(deck, gds, cell, work, ["net_only=true", f"target_netlist={netlist}"], kit_name)
     if not netlist.is_file():
         raise LvsError(f"klayout wrote no netlist {netlist}")
 

@@ -75,6 +75,11 @@ def drawn_driver(tmp_path_factory) -> Path:
     return path
 
 
+@pytest.fixture(scope="module")
+def driver_result(drawn_driver, tmp_path_factory) -> nwell_lvs.Result:
+    return nwell_lvs.run(drawn_driver, DRIVER_CDL, driver.CELL, tmp_path_factory.mktemp("driver_lvs"))
+
+
 # the deck
 
 def test_committed_deck_is_generated_from_the_kits():
@@ -144,8 +149,8 @@ def test_one_bridge_without_its_marker_joins_drain_and_pad(tmp_path):
 
 # the driver
 
-def test_driver_gives_one_bridge_per_finger(drawn_driver, tmp_path):
-    result = nwell_lvs.run(drawn_driver, DRIVER_CDL, driver.CELL, tmp_path / "lvs")
+def test_driver_gives_one_bridge_per_finger(driver_result):
+    result = driver_result
     print("\n".join(nwell_lvs.describe(result)))
     assert result.matched
     fingers = driver.DriverParams().fingers
@@ -222,8 +227,8 @@ def test_kit_guard_wells_gain_no_bridge(cell, tmp_path, unmarked_deck):
 
 # own netlist
 
-def test_own_netlist_has_the_schematics_ports_and_one_bridge_per_drain(drawn_driver, tmp_path):
-    result = nwell_lvs.run(drawn_driver, DRIVER_CDL, driver.CELL, tmp_path / "lvs")
+def test_own_netlist_has_the_schematics_ports_and_one_bridge_per_drain(driver_result, tmp_path):
+    result = driver_result
     target = tmp_path / "own" / "kuio_drv_npbal.spice"
     count = nwell_lvs.write_own_netlist(result, target, DRIVER_CDL)
     text = target.read_text()

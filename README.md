@@ -6,7 +6,7 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
-The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. Its own NWell LVS, extraction, Liberty and benches are still to come (Driver block kuio_drv_npbal).
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, and a ballast check measures each finger's ballast at every corner. Its wiring capacitance, Liberty and benches are still to come (Driver block kuio_drv_npbal).
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -41,6 +41,7 @@ This creates the virtual environment `.venv` with the pinned packages of `pyproj
 2. `signoff extract signoff/kuio.toml` writes the extracted netlists of the row cells, with wire and contact resistance, into `build/extracted/`. The driver is left out, because Magic joins each of its drains to PAD through the bridge well.
 3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`).
 4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
+5. `python -m kuballast.nwell_lvs run kuio_drv_npbal --own` (`make nwell_lvs`) compares the driver with its CDL in `lvs/kuio_ballast.lvs`, the kit's KLayout LVS runset with a step that extracts each NWell bridge as a `kuio_nwbal` resistor, and fails on a mismatch. On a match it writes the driver's own netlist `build/own/kuio_drv_npbal.spice`, the file that the driver's `extracted` entry in `signoff/kuio.toml` names. The deck is generated from the kit's deck; after a kit update, run `python -m kuballast.nwell_lvs generate` and commit `lvs/kuio_ballast.lvs` (Driver block kuio_drv_npbal, section NWell LVS and own netlist).
 
 The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
 
@@ -60,6 +61,8 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 
 `make electromigration` runs the conductor check (`python -m kuballast.electromigration`) on every driver. The generator writes, beside the driver's GDS, the lines across which each net of the output path carries its current and the contact and via arrays on the path, each with its share of the rated current. The check sums the net's metal across each line, counts each array's cuts, and fails below the kit's current densities, on a line or array that is not a true cut of its net, and on a PAD pin that no declared path reaches (Driver block kuio_drv_npbal, section Rated current).
 
+`make ballast` measures each output finger's ballast in the driver's GDS (`python -m kuballast.ballast`): its NWell bridge at the corner's `rsh_nwell`, and its contacts, vias and metal to the PAD pin at the kit's typical values. It prints every finger, the least, the greatest and the spread at every corner, and fails when the spread passes the specification's row `ballast_spread_npbal` or when it measures fewer bridges than the layout has output NMOS fingers (Driver block kuio_drv_npbal, section Ballast).
+
 `make probe` simulates the driver's hand CDL, with the P+ island diodes measured in its GDS, beside the kit's sg13g2_IOPadOut16mA in ngspice (`python -m kuballast.blocks.probe`). It fails unless the driver's PAD current at tt is at least the kit cell's in both directions and its toggle rate into cpad at ss meets the specification's row `toggle_npbal` (Driver block kuio_drv_npbal, section Drive and toggle rate).
 
 Run the tests with:
@@ -68,7 +71,7 @@ Run the tests with:
 make check
 ```
 
-This rebuilds every cell and its views from source as `make` does, runs the conductor check (`make electromigration`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds every cell and its views from source as `make` does, with the driver's NWell LVS, runs the conductor check (`make electromigration`) and the ballast check (`make ballast`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -76,15 +79,16 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot floorplan table, the slot join cell and the driver's schematic probe), `electromigration.py` (the conductor check of the drivers' output path), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot floorplan table, the slot join cell and the driver's schematic probe), `electromigration.py` (the conductor check of the drivers' output path), `ballast.py` (the ballast check), `nwell_lvs.py` (the NWell LVS deck's generator and runner, and the own netlist writer), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
 | `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
 | `models/` | the NWell ballast bridge model `kuio_nwbal.lib` |
+| `lvs/` | `kuio_ballast.lvs`, generated from the kit's LVS runset, and the bridge step `kuio_nwbal_step.lvs` that it includes |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
 | `rtl/` | Verilog of the core block kuio_bank_core |
 | `tb/` | the core block's testbench and the script that runs it in Icarus Verilog |
 | `flow/bank_core/` | ORFS configuration, constraints and run script of kuio_bank_core |
-| `tests/` | pytest tests, with `cases/` for the project's own inputs |
+| `tests/` | pytest tests, with `cases/` for the project's own inputs and `faults/` for the patches that signoff's faults check plants |
 | `doc/` | datasheets (`doc/cells/`), the core block, the driver block, design review and planned cells |
 
 `build/` holds every generated file and is not committed.
