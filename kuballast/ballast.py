@@ -170,13 +170,7 @@ def pin_path(conductor: db.Region, pins: db.Region, start: db.Point, what: str, 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+    layout = kit.read_gds(path, InputError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise InputError(f"{path}: {len(tops)} top cells, expected exactly one")

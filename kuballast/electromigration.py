@@ -279,14 +279,7 @@ class _Pin:
 
 
 def _read_layout(gds) -> db.Layout:
-    if not Path(gds).is_file():
-        raise ConductorError(f"cannot read {gds}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ConductorError(f"cannot read {gds}: {str(error).splitlines()[0]}") from None
-    return layout
+    return kit.read_gds(gds, ConductorError)
 
 
 def _sources(kit_name: str) -> dict[str, tuple[int, int]]:

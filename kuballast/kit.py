@@ -223,16 +223,21 @@ def layer(name: str, kit: str = DEFAULT_KIT, lyp_path=None) -> tuple[int, int]:
 
 # GDS
 
-@lru_cache(maxsize=None)
-def _layout(path: str) -> db.Layout:
+def read_gds(path, error: type[Exception] = KitError) -> db.Layout:
+    """Read a GDS file, or raise error with a one-line reason."""
     if not Path(path).is_file():
-        raise KitError(f"cannot read {path}: no such file")
+        raise error(f"cannot read {path}: no such GDS file")
     layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise KitError(f"cannot read {path}: {error}") from None
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"cannot read {path}: not a readable GDS file ({str(problem).strip().splitlines()[0]})") from None
     return layout
+
+
+@lru_cache(maxsize=None)
+def _layout(path: str) -> db.Layout:
+    return read_gds(path)
 
 
 def gds_dbu(kit: str = DEFAULT_KIT, gds_path=None) -> float:

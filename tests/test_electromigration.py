@@ -366,7 +366,7 @@ def test_least_margin_of_the_block_over_nets(tmp_path):
 def test_missing_and_garbled_gds_fail(tmp_path):
     print("a missing GDS and one of random bytes")
     declarations = declare([strap_line()])
-    with pytest.raises(em.ConductorError, match=f"cannot read {re.escape(str(tmp_path / 'none.gds'))}: no such file"):
+    with pytest.raises(em.ConductorError, match=f"cannot read {re.escape(str(tmp_path / 'none.gds'))}: no such GDS file"):
         em.check(tmp_path / "none.gds", declarations)
 
     path = tmp_path / "garbled.gds"

@@ -199,7 +199,7 @@ def test_missing_or_garbled_gds_fails(tmp_path, monkeypatch, capsys):
         probe.pad_islands(tmp_path / "absent.gds", ISLAND_CELL)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout\n" * 8)
-    with pytest.raises(probe.ProbeError, match="cannot read the GDS"):
+    with pytest.raises(probe.ProbeError, match="not a readable GDS file"):
         probe.pad_islands(garbled, ISLAND_CELL)
     with pytest.raises(probe.ProbeError, match="holds no cell small_driver"):
         probe.pad_islands(island_case(tmp_path / "islands.gds"), "small_driver")

@@ -235,13 +235,7 @@ class Island:
 
 def _layout(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
     path = Path(gds)
-    if not path.is_file():
-        raise ProbeError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ProbeError(f"{path}: cannot read the GDS ({str(error).strip()})") from None
+    layout = kit.read_gds(path, ProbeError)
     top = layout.cell(cell)
     if top is None:
         raise ProbeError(f"{path}: holds no cell {cell}")
