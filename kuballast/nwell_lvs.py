@@ -303,6 +303,8 @@ def cdl_fingers(path: Path, cell: str) -> dict[str, int]:
         elif inside and words and words[0][:1] in "Mm":
             values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             fingers[words[0][1:].upper()] = int(values.get("ng", 1))
+    if not fingers:
+        raise LvsError(f"{path} holds no .SUBCKT {cell} with transistors, so no gate counts can be read")
     return fingers
 
 
@@ -347,7 +349,9 @@ def write_own_netlist(result: Result, target: Path, schematic_path: Path) -> int
             element = "R"
         elif model.startswith("sg13_"):
             terminals = [net(device, k) for k in MOS_ORDER]
-            ng = fingers.get(name.upper(), 1)
+            if name.upper() not in fingers:
+                raise LvsError(f"transistor {name} of {result.cell} has no line in the schematic's CDL")
+            ng = fingers[name.upper()]
             values = " ".join([f"w={spice_number(device.parameter('W'), 'u')}",
                                f"l={spice_number(device.parameter('L'), 'u')}",
                                f"as={spice_number(device.parameter('AS'), 'p')}",

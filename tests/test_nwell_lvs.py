@@ -242,6 +242,19 @@ def test_own_netlist_has_the_schematics_ports_and_one_bridge_per_drain(driver_re
     assert re.search(r"^XMPD2 PG NET1 IOVDD IOVDD sg13_hv_pmos w=16u l=0.45u .* ng=2$", text, re.M)
 
 
+def test_own_netlist_needs_the_cells_cdl(driver_result, tmp_path):
+    other = tmp_path / "other.cdl"
+    other.write_text(DRIVER_CDL.read_text().replace(".SUBCKT kuio_drv_npbal", ".SUBCKT nocell"))
+    with pytest.raises(nwell_lvs.LvsError, match="holds no .SUBCKT kuio_drv_npbal"):
+        nwell_lvs.write_own_netlist(driver_result, tmp_path / "own.spice", other)
+    missing_line = tmp_path / "missing_line.cdl"
+    missing_line.write_text("\n".join(line for line in DRIVER_CDL.read_text().splitlines()
+                                       if not line.startswith("MPD2 ")) + "\n")
+    with pytest.raises(nwell_lvs.LvsError, match="transistor PD2 .* has no line"):
+        nwell_lvs.write_own_netlist(driver_result, tmp_path / "own.spice", missing_line)
+    assert not (tmp_path / "own.spice").exists()
+
+
 def test_no_own_netlist_from_a_mismatch(tmp_path):
     gds = draw_one_bridge(tmp_path / "one_bridge.gds")
     result = nwell_lvs.run(gds, CASES / "one_bridge_longer.cdl", "one_bridge", tmp_path / "lvs")
