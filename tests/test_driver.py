@@ -211,7 +211,7 @@ def test_pin_directions_refuse_garbled_cdl(case, message):
 
 def test_pin_directions_of_real_cdl():
     directions = driver.pin_directions(CELLS / f"{driver.CELL}.cdl", driver.CELL)
-    assert directions == {"PAD": "INOUT", "PGATE": "INPUT", "NGATE": "INPUT"}
+    assert directions == {"PAD": "OUTPUT TRISTATE", "PGATE": "INPUT", "NGATE": "INPUT"}
 
 
 def test_two_builds_give_same_bytes(built, tmp_path):

@@ -867,12 +867,21 @@ class Driver:
         self.core_pins = {}
         self.clear = max(self.ring_p.top, self.driver_ring_p.top)
         self.jog = self.clear + 3000
+        spans = []
         for net in ("PGATE", "NGATE"):
             x, target = columns[net], nm(slot.pin_x(net))
             ys = n_row["tracks"].get(net, []) + p_row["tracks"].get(net, [])
-            self.box("Metal2", x - 150, max(ys), x + 150, self.jog + 150)
-            self.box("Metal2", min(x, target) - 150, self.jog - 150, max(x, target) + 150, self.jog + 150)
-            self.box("Metal2", target - 150, self.jog - 150, target + 150, self.frame.y_drv)
+
+            # Drop NGATE's jog 1 um where it would overlap PGATE's. With fewer
+            # fingers both columns lie left of PGATE's pin, and one track
+            # would join the two inputs.
+            jog, span = self.jog, (min(x, target) - 150, max(x, target) + 150)
+            if any(span[0] <= right and left <= span[1] for left, right in spans):
+                jog -= 1000
+            spans.append(span)
+            self.box("Metal2", x - 150, max(ys), x + 150, jog + 150)
+            self.box("Metal2", span[0], jog - 150, span[1], jog + 150)
+            self.box("Metal2", target - 150, jog - 150, target + 150, self.frame.y_drv)
             self.core_pins[net] = target
 
         # jog NG and PG over the guard rings onto the output gate buses
@@ -1067,6 +1076,10 @@ def generate(target: Path, params: DriverParams = DriverParams(), kit_name: str 
 SUPPLIES = {"IOVDD": "POWER", "IOVSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
+# The CDL marks PAD bidirectional, as the slot's net is. The block itself only
+# drives it or leaves it in Z, which is how its Liberty and Verilog state it.
+TRISTATE = ("PAD",)
+
 
 def pin_directions(cdl: Path, cell: str) -> dict[str, str]:
     """LEF directions of the signal pins, from the PININFO line of the cell's CDL."""
@@ -1086,7 +1099,9 @@ def pin_directions(cdl: Path, cell: str) -> dict[str, str]:
         name, _, kind = item.partition(":")
         if name not in ports or kind not in DIRECTIONS:
             raise DriverError(f"{path}: PININFO entry '{item}' names no port of {cell} or no direction I, O or B")
-        if name not in SUPPLIES:
+        if name in TRISTATE:
+            directions[name] = "OUTPUT TRISTATE"
+        elif name not in SUPPLIES:
             directions[name] = DIRECTIONS[kind]
     missing = [port for port in ports if port not in directions and port not in SUPPLIES]
     if missing or set(SUPPLIES) - set(ports):

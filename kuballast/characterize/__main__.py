@@ -5,8 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from kuballast import kit, spec
-from kuballast.characterize import cells, decks, liberty, measure, ngspice, run
+from kuballast import kit, nwell_lvs, spec
+from kuballast.characterize import blocks, cells, decks, liberty, measure, ngspice, run
 
 
 def main(argv: list[str]) -> int:
@@ -21,6 +21,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--work", default="build/characterize", help="run folders")
     parser.add_argument("--out", default="build/lib", help="folder for kuio_CORNER.lib")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    parser.add_argument("--config", default=str(nwell_lvs.CONFIG),
+                        help="signoff configuration whose extracted entries name the blocks' own netlists")
     args = parser.parse_args(argv)
     if args.jobs is not None and args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -28,27 +30,52 @@ def main(argv: list[str]) -> int:
     start = time.monotonic()
     try:
         limits = spec.load(args.limits)
+        # tell the pad-pitch blocks, which name their supplies, from the row cells
+        table = cells.read_table(Path(args.table))
+        names = [name for name in args.cells if not isinstance(table.get(name), dict) or "supplies" not in table[name]]
+        block_names = [name for name in args.cells if name not in names]
+        levels = {key for key, value in vars(limits.corners[0]).items()
+                  if key.startswith("vdd") and isinstance(value, float)}
         specs = [cells.load(name, Path(args.table), Path(args.cdl) / f"{name}.cdl", Path(args.lef) / f"{name}.lef")
-                 for name in args.cells]
-        netlists = {name: Path(args.netlists) / f"{name}.spice" for name in args.cells}
+                 for name in names]
+        block_specs = [cells.load_block(name, Path(args.table), Path(args.cdl) / f"{name}.cdl",
+                                        Path(args.lef) / f"{name}.lef", levels) for name in block_names]
+        if not specs:
+            raise cells.CellError("a library needs at least one row cell beside its blocks")
+
+        # take each block's netlist from its extracted entry, the one path that every tool reads
+        netlists = {name: Path(args.netlists) / f"{name}.spice" for name in names}
+        block_netlists = {name: nwell_lvs.own_netlist_path(name, Path(args.config)) for name in block_names}
         for name, path in netlists.items():
             if not path.is_file():
                 raise decks.DeckError(f"{path}: no such netlist; 'signoff extract signoff/kuio.toml' writes it")
+        for name, path in block_netlists.items():
+            if not path.is_file():
+                raise decks.DeckError(f"{path}: no such netlist; 'make nwell_lvs' writes it")
         found = run.characterize(specs, limits.corners, netlists, Path(args.work), args.jobs)
+        block_found = {}
+        if block_specs:
+            block_start = time.monotonic()
+            block_found = blocks.characterize(block_specs, limits.corners, block_netlists, Path(args.work), args.jobs,
+                                              report=lambda line: print(line, flush=True))
+            print(f"characterised {len(block_specs)} blocks at {len(limits.corners)} corners in "
+                  f"{time.monotonic() - block_start:.1f} s", flush=True)
+        sources = ", ".join([f"{args.netlists}/*.spice", *map(str, block_netlists.values())])
 
         # write one library for each corner
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         for corner in limits.corners:
-            text = liberty.write(corner, list(found[corner.name].values()), f"{args.netlists}/*.spice")
+            text = liberty.write(corner, list(found[corner.name].values()), sources,
+                                 list(block_found.get(corner.name, {}).values()))
             target = out / f"{liberty.library_name(corner)}.lib"
             target.write_text(text)
             print(f"wrote {target}", flush=True)
     except (spec.SpecError, cells.CellError, kit.KitError, decks.DeckError, ngspice.SimulationError,
-            measure.MeasureError, liberty.LibertyError) as error:
+            measure.MeasureError, liberty.LibertyError, nwell_lvs.LvsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"characterised {len(specs)} cells at {len(limits.corners)} corners in "
+    print(f"characterised {len(specs) + len(block_specs)} cells at {len(limits.corners)} corners in "
           f"{time.monotonic() - start:.1f} s on {args.jobs or ngspice.workers()} workers", flush=True)
     return 0
 

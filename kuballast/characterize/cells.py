@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -88,3 +89,123 @@ def load(name: str, table_path: Path, cdl_path: Path, lef_path: Path) -> CellSpe
     except kit.KitError as error:
         raise CellError(str(error)) from None
     return CellSpec(**{f.name: getattr(entry, f.name) for f in fields(entry)}, area_um2=round(width * height, 6))
+
+
+# pad-pitch blocks with their own supplies and three-state outputs
+
+BLOCK_KEYS = {"description": str, "function": dict, "three_state": dict, "legal": str, "together": list,
+              "supplies": dict, "kit_cell": str}
+CDL_DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+
+
+@dataclass(frozen=True)
+class BlockSpec:
+    """A pad-pitch block whose supplies sit at a corner parameter, and whose outputs may float."""
+    name: str
+    description: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: dict[str, function.Node]
+    three_state: dict[str, function.Node]
+    legal: function.Node
+    together: tuple[str, ...]
+    power: str
+    ground: str
+    level: str
+    kit_cell: str
+    area_um2: float
+
+    def legal_states(self) -> list[dict[str, int]]:
+        return [state for state in function.states(list(self.inputs)) if function.evaluate(self.legal, state)]
+
+    def floats(self, output: str, state: dict[str, int]) -> bool:
+        node = self.three_state.get(output)
+        return node is not None and bool(function.evaluate(node, state))
+
+
+def read_pininfo(path: Path, cell: str) -> tuple[list[str], dict[str, str]]:
+    """Ports and PININFO directions of a block's CDL, whose supplies need not be VDD and VSS."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"{path}: no such netlist")
+    text = path.read_text()
+    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
+    if header is None:
+        raise CellError(f"{path}: no .SUBCKT {cell}")
+    ports = header.group(1).split()
+    info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text[header.end():], re.IGNORECASE | re.MULTILINE)
+    if info is None:
+        raise CellError(f"{path}: {cell} has no *.PININFO line")
+    directions = {}
+    for item in info.group(1).split():
+        name, _, kind = item.partition(":")
+        if name not in ports:
+            raise CellError(f"{path}: PININFO names {name}, which is not a port of {cell}")
+        if kind not in CDL_DIRECTIONS:
+            raise CellError(f"{path}: pin {name} has direction '{kind}'; use I, O or B")
+        directions[name] = CDL_DIRECTIONS[kind]
+    return ports, directions
+
+
+def _parse(table_path: Path, name: str, what: str, text: str) -> function.Node:
+    try:
+        return function.parse(text)
+    except function.FunctionError as error:
+        raise CellError(f"{table_path}: [{name}] {what}: {error}") from None
+
+
+def load_block(name: str, table_path: Path, cdl_path: Path, lef_path: Path, corner_params) -> BlockSpec:
+    """A block as its table row, its CDL and its LEF describe it; corner_params names the allowed levels."""
+    entry = read_table(table_path).get(name)
+    if not isinstance(entry, dict):
+        raise CellError(f"{table_path}: no cell [{name}]")
+    for key, kind in BLOCK_KEYS.items():
+        if not isinstance(entry.get(key), kind):
+            raise CellError(f"{table_path}: [{name}] has no {kind.__name__} '{key}'")
+    unknown = sorted(set(entry) - set(BLOCK_KEYS))
+    if unknown:
+        raise CellError(f"{table_path}: [{name}] has unknown keys {unknown}")
+    ports, directions = read_pininfo(cdl_path, name)
+
+    # take the supplies and their level from the table
+    supplies = entry["supplies"]
+    grounds = [port for port, level in supplies.items() if level == "0"]
+    powers = [port for port, level in supplies.items() if level != "0"]
+    if len(grounds) != 1 or len(powers) != 1:
+        raise CellError(f"{table_path}: [{name}] supplies must name one power port at a corner parameter "
+                        f"and one ground port at \"0\"")
+    power, ground, level = powers[0], grounds[0], supplies[powers[0]]
+    if level not in corner_params:
+        raise CellError(f"{table_path}: [{name}] supply {power} is at '{level}', which is no corner "
+                        f"parameter of the specification ({', '.join(sorted(corner_params))})")
+    for port in (power, ground):
+        if port not in ports:
+            raise CellError(f"{table_path}: [{name}] supply {port} is not a port of {cdl_path}")
+
+    # take inputs from the CDL and outputs from the function
+    inputs = tuple(p for p in ports if directions.get(p) == "input")
+    functions = {out: _parse(table_path, name, f"output {out}", text) for out, text in entry["function"].items()}
+    three_state = {out: _parse(table_path, name, f"three_state of {out}", text)
+                   for out, text in entry["three_state"].items()}
+    for out in [*functions, *three_state]:
+        if directions.get(out) not in ("output", "inout"):
+            raise CellError(f"{table_path}: [{name}] {out} is no output or bidirectional pin of {cdl_path}")
+    if set(three_state) - set(functions):
+        raise CellError(f"{table_path}: [{name}] three_state names outputs without a function")
+    outputs = tuple(p for p in ports if p in functions)
+    legal = _parse(table_path, name, "legal", entry["legal"])
+    for what, node in [*functions.items(), *three_state.items(), ("legal", legal)]:
+        stray = [pin for pin in function.pins(node) if pin not in inputs]
+        if stray:
+            raise CellError(f"{table_path}: [{name}] {what} names {stray}, which are not inputs of the CDL")
+    together = tuple(entry["together"])
+    if len(together) < 2 or any(pin not in inputs for pin in together):
+        raise CellError(f"{table_path}: [{name}] together must name two or more inputs of the CDL")
+
+    try:
+        width, height = kit.macro_size(lef_path, name)
+    except kit.KitError as error:
+        raise CellError(str(error)) from None
+    return BlockSpec(name, entry["description"], tuple(ports), inputs, outputs, functions, three_state, legal,
+                     together, power, ground, level, entry["kit_cell"], round(width * height, 6))

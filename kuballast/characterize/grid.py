@@ -30,3 +30,31 @@ LEAKAGE_OPTIONS = "gmin=1e-15 abstol=1e-15 vntol=1e-9"
 def full_ramp_ns(slew_ns: float) -> float:
     """Time of a straight ramp from rail to rail whose thresholds are slew_ns apart."""
     return slew_ns * 100.0 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
+
+
+# index by count: 3 input slews by 3 pad loads for the pad drivers, around cpad
+BLOCK_SLEWS_NS = (0.1, 0.4, 1.6)
+BLOCK_LOADS_PF = (2.0, 10.0, 20.0)
+
+# the point that the drivers' Verilog delays and datasheet headlines are taken at
+BLOCK_REFERENCE_SLEW_NS = 0.4
+BLOCK_REFERENCE_LOAD_PF = 10.0
+
+# time around each input edge of a driver; PAD must settle inside it at the largest load
+BLOCK_EDGE_WINDOW_NS = 16.0
+BLOCK_MAX_STEP_NS = 0.05
+
+# A driver's deck holds a hundred times the devices of a row cell's, so it takes
+# ten times the row cells' reltol: that moved its delays by under 0.05 %.
+BLOCK_TRANSIENT_OPTIONS = "method=gear reltol=1e-3 trtol=0.5 chgtol=1e-16"
+
+# A driver leaves Z into its load alone. Its disable delay ends when the current
+# that it drives into a resistor to mid-rail falls to half its driven value,
+# because a floating PAD on a capacitor would never move. Half, not a tenth:
+# the block's own PAD capacitance takes a tenth of the pull's current at 2 pF.
+# Its transition is the time in which that current falls from 80 to 20 %.
+DISABLE_PULL_OHM = 10e3
+DISABLE_CURRENT_FRACTION = 0.5
+
+# charge PAD with the driver off by a ramp of this length, for its capacitance
+PAD_RAMP_NS = 1.0

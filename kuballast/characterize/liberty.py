@@ -9,6 +9,7 @@ from kuballast.spec import Corner
 
 DELAY_TEMPLATE = "delay_template_{n}x{m}"
 ENERGY_TEMPLATE = "energy_template_{n}x{m}"
+BLOCK_PREFIX = "pad_"
 DIGITS = 6
 
 
@@ -45,16 +46,44 @@ def conditions_name(corner: Corner) -> str:
     return f"{corner.name}_{corner.vdd:.2f}".replace(".", "p") + f"V_{temperature}C"
 
 
-def write(corner: Corner, cells: list[CellTables], source: str) -> str:
+def _templates(slews, loads, prefix: str = "") -> tuple[str, str, list[str]]:
+    n, m = len(slews), len(loads)
+    delay, energy = prefix + DELAY_TEMPLATE.format(n=n, m=m), prefix + ENERGY_TEMPLATE.format(n=n, m=m)
+    return delay, energy, [
+        f"  lu_table_template ({delay}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_index(slews)});",
+        f"    index_2 ({_index(loads)});",
+        "  }",
+        f"  power_lut_template ({energy}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 ({_index(slews)});",
+        f"    index_2 ({_index(loads)});",
+        "  }",
+    ]
+
+
+def write(corner: Corner, cells: list[CellTables], source: str, blocks=()) -> str:
     if not cells:
         raise LibertyError("no cells to write")
     slews, loads = cells[0].slews_ns, cells[0].loads_pf
     for tables in cells:
         if (tables.slews_ns, tables.loads_pf) != (slews, loads) or tables.corner != corner.name:
             raise LibertyError(f"{tables.cell.name} was characterised on another grid or corner")
-    n, m = len(slews), len(loads)
-    delay, energy = DELAY_TEMPLATE.format(n=n, m=m), ENERGY_TEMPLATE.format(n=n, m=m)
+    delay, energy, templates = _templates(slews, loads)
     conditions = conditions_name(corner)
+
+    # map every supply of the blocks to its level at this corner
+    supplies = {}
+    for tables in blocks:
+        if tables.corner != corner.name or tables.vdd != corner.vdd:
+            raise LibertyError(f"{tables.block.name} was characterised at another corner")
+        for name, volts in ((tables.block.power, tables.level_volts), (tables.block.ground, 0.0)):
+            if supplies.get(name, volts) != volts or name in (POWER, GROUND):
+                raise LibertyError(f"{tables.block.name}: supply {name} has two levels in one library")
+            supplies[name] = volts
 
     # write the header, units and thresholds
     lines = [
@@ -73,6 +102,7 @@ def write(corner: Corner, cells: list[CellTables], source: str) -> str:
         f"  nom_voltage : {number(corner.vdd)};",
         f"  voltage_map ({POWER}, {number(corner.vdd)});",
         f"  voltage_map ({GROUND}, 0);",
+        *[f"  voltage_map ({name}, {number(volts)});" for name, volts in supplies.items()],
         f"  operating_conditions ({conditions}) {{",
         "    process : 1;",
         f"    temperature : {number(corner.temp)};",
@@ -95,21 +125,24 @@ def write(corner: Corner, cells: list[CellTables], source: str) -> str:
         "  default_output_pin_cap : 0;",
         "  default_leakage_power_density : 0;",
         f"  default_max_transition : {number(slews[-1])};",
-        f"  lu_table_template ({delay}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_index(slews)});",
-        f"    index_2 ({_index(loads)});",
-        "  }",
-        f"  power_lut_template ({energy}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f"    index_1 ({_index(slews)});",
-        f"    index_2 ({_index(loads)});",
-        "  }",
+        *templates,
     ]
+
+    # add the blocks' templates where their grid differs
+    block_templates = {}
+    for tables in blocks:
+        grid_key = (tables.slews_ns, tables.loads_pf)
+        if grid_key not in block_templates:
+            block_templates[grid_key] = _templates(*grid_key, BLOCK_PREFIX)
+            if block_templates[grid_key][0] in [made[0] for made in block_templates.values()][:-1]:
+                raise LibertyError(f"{tables.block.name}: grid of the same size as another block's, "
+                                   f"with other indices")
+            lines += block_templates[grid_key][2]
     for tables in sorted(cells, key=lambda t: t.cell.name):
         lines += _cell(tables, delay, energy, slews, loads)
+    for tables in sorted(blocks, key=lambda t: t.block.name):
+        block_delay, block_energy, _ = block_templates[tables.slews_ns, tables.loads_pf]
+        lines += _block(tables, block_delay, block_energy)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -185,3 +218,64 @@ def _cell(tables: CellTables, delay: str, energy: str, slews, loads) -> list[str
     lines.append("  }")
     return lines
 
+
+
+def _block(tables, delay: str, energy: str) -> list[str]:
+    block, slews, loads = tables.block, tables.slews_ns, tables.loads_pf
+    power, ground = block.power, block.ground
+    lines = [
+        f"  cell ({block.name}) {{",
+        f"    area : {number(block.area_um2)};",
+        "    dont_use : true;",
+        f"    cell_leakage_power : {number(tables.cell_leakage_pw)};",
+    ]
+    for state, value in tables.leakage_pw:
+        lines += ["    leakage_power () {",
+                  f'      when : "{function.when(state)}";',
+                  f"      value : {number(value)};",
+                  f'      related_pg_pin : "{power}";',
+                  "    }"]
+    for name, kind in ((power, "primary_power"), (ground, "primary_ground")):
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
+
+    # give inputs and the three-state output their charge-over-swing capacitance
+    def capacitance(pin: str) -> list[str]:
+        cap = tables.capacitance[pin]
+        return [f"      capacitance : {number(cap.mean_pf)};",
+                f"      rise_capacitance : {number(cap.rise_pf)};",
+                f"      rise_capacitance_range ({number(cap.rise_range[0])}, {number(cap.rise_range[1])});",
+                f"      fall_capacitance : {number(cap.fall_pf)};",
+                f"      fall_capacitance_range ({number(cap.fall_range[0])}, {number(cap.fall_range[1])});"]
+
+    for pin in block.inputs:
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";',
+                  *capacitance(pin), f"      max_transition : {number(slews[-1])};", "    }"]
+
+    # Liberty reads a disable arc's cell_rise as 0 to Z and its cell_fall as 1 to Z
+    pad = " " * 8
+    for output in block.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{function.to_liberty(block.functions[output])}";']
+        if output in block.three_state:
+            lines.append(f'      three_state : "{function.to_liberty(block.three_state[output])}";')
+        lines += [f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";',
+                  *capacitance(output), f"      max_capacitance : {number(loads[-1])};"]
+        for group in tables.groups:
+            if group.output != output:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{group.related}";',
+                      f"        timing_sense : {group.sense};", f"        timing_type : {group.kind};"]
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if kind in group.tables:
+                    lines += _table(kind, delay, group.tables[kind], slews, loads, pad)
+            lines.append("      }")
+        for related, energies in tables.power.items():
+            lines += ["      internal_power () {", f'        related_pin : "{related}";',
+                      f'        related_pg_pin : "{power}";']
+            lines += _table("rise_power", energy, energies["rise_power"], slews, loads, pad)
+            lines += _table("fall_power", energy, energies["fall_power"], slews, loads, pad)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines

@@ -36,6 +36,9 @@ class CellData:
     directions: dict[str, str] = field(default_factory=dict)
     capacitance: dict[str, float] = field(default_factory=dict)
     functions: dict[str, str] = field(default_factory=dict)
+    three_state: dict[str, str] = field(default_factory=dict)
+    pg_pins: tuple[str, ...] = ()
+    tristate_timing: dict[tuple[str, str, str], dict[str, Table]] = field(default_factory=dict)
     timing: dict[tuple[str, str], dict[str, Table]] = field(default_factory=dict)
     senses: dict[tuple[str, str], str] = field(default_factory=dict)
     constraints: dict[tuple[str, str, str], dict[str, Table]] = field(default_factory=dict)
@@ -97,14 +100,17 @@ def _cell(group, templates: dict) -> CellData:
     cell = CellData(name, _number(group, "area", where), _number(group, "cell_leakage_power", where))
     for leak in group.get_groups("leakage_power"):
         cell.leakage_states[_text(leak.get("when", ""))] = _number(leak, "value", f"{where} leakage_power")
+    cell.pg_pins = tuple(_text(pg.args[0]) for pg in group.get_groups("pg_pin") if pg.args)
     for pin in group.get_groups("pin"):
         pin_name = _text(pin.args[0])
         direction = _text(pin.get("direction", ""))
         cell.directions[pin_name] = direction
-        if direction == "input":
+        if direction == "input" or pin.get("three_state") is not None:
             cell.capacitance[pin_name] = _number(pin, "capacitance", f"{where} pin {pin_name}")
         if pin.get("function") is not None:
             cell.functions[pin_name] = _text(pin["function"])
+        if pin.get("three_state") is not None:
+            cell.three_state[pin_name] = _text(pin["three_state"])
         for timing in pin.get_groups("timing"):
             key = (_text(timing["related_pin"]), pin_name)
             kind = _text(timing.get("timing_type", ""))
@@ -113,6 +119,9 @@ def _cell(group, templates: dict) -> CellData:
             # keep setup, hold, recovery and removal apart, as they share their pins
             if kind.startswith(CONSTRAINT_TYPES):
                 cell.constraints[(*key, kind)] = tables
+                continue
+            if kind.startswith("three_state_"):
+                cell.tristate_timing[(*key, kind)] = tables
                 continue
             cell.senses[key] = _text(timing.get("timing_sense", ""))
             cell.timing[key] = tables
