@@ -15,9 +15,9 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract nwell_lvs ballast characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
+.PHONY: all cells extract nwell_lvs own_extract ballast characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
 
-all: verilog nwell_lvs
+all: verilog
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv --clear $(VENV)
@@ -39,17 +39,25 @@ nwell_lvs: cells
 	$(call timed,NWell bridge LVS,rm -rf build/lvs build/own && $(foreach block,$(BLOCKS),\
 		$(PY) -m kuballast.nwell_lvs run $(block) --own &&) true)
 
+# add to each own netlist the wiring capacitance that Magic finds on a copy of the layout
+# without the bridge wells, and the island diodes
+own_extract: nwell_lvs
+	$(call timed,own extraction,rm -rf build/extract && $(foreach block,$(BLOCKS),\
+		$(PY) -m kuballast.own_extract $(block) &&) true)
+
 # measure each finger's ballast from the layout at every corner, against the spread row
 ballast: $(VENV)/installed $(BLOCK_GDS)
 	$(call timed,ballast check,$(foreach block,$(BLOCKS),\
 		$(PY) -m kuballast.ballast build/gds/$(block).gds --row ballast_spread_$(subst kuio_drv_,,$(block)) &&) true)
 
-characterize: extract
-	$(call timed,characterisation,rm -rf build/characterize build/lib && $(PY) -m kuballast.characterize $(ROW_CELLS))
+# characterise the row cells on signoff's extraction and the drivers on their own netlists
+characterize: extract own_extract
+	$(call timed,characterisation,rm -rf build/characterize build/lib && \
+		$(PY) -m kuballast.characterize $(ROW_CELLS) $(BLOCKS))
 
 verilog: characterize
 	$(call timed,verilog,rm -rf build/verilog && $(PY) -m kuballast.views.verilog build/lib/kuio_tt.lib build/verilog \
-		$(foreach cell,$(ROW_CELLS),cells/$(cell).cdl))
+		$(foreach cell,$(ROW_CELLS) $(BLOCKS),cells/$(cell).cdl))
 
 # choose new placements for the row cells, or only for CELLS, and keep them in cells/
 CELLS ?= $(ROW_CELLS)

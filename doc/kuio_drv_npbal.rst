@@ -436,8 +436,9 @@ kit's deck gives now. On a match it writes the own netlist
 ``build/own/kuio_drv_npbal.spice``, the path that the driver's ``extracted``
 entry names. The own netlist holds the matched layout devices with the
 schematic's port order, net names and device names, and one ``kuio_nwbal``
-instance with its drawn ``w`` and ``l`` for each bridge. It holds no wiring
-capacitance yet. A deck that uses it loads ``models/kuio_nwbal.lib``.
+instance with its drawn ``w`` and ``l`` for each bridge. The own extraction
+then adds the wiring capacitance and the island diodes to it (section Wiring
+capacitance). A deck that uses it loads ``models/kuio_nwbal.lib``.
 
 .. code-block:: sh
 
@@ -460,6 +461,69 @@ capacitance yet. A deck that uses it loads ``models/kuio_nwbal.lib``.
      - the eight fingers and six gate-driver devices
 
 The comparison takes about 3 s.
+
+Wiring capacitance
+------------------
+
+``make own_extract`` (part of ``make``) adds the driver's wiring capacitance
+and its P+ island diodes to the own netlist. Every extractor joins each
+DRN_i to PAD through its bridge well, so Magic extracts a copy of the layout
+in which every bridge well is cut out. The copy finds the wells as the LVS
+step does. It keeps the N+ tap and island of each well, because the kit's
+Magic tech file gives a diffusion no junction capacitance, and the
+diffusion still shields the metal above it as it does in the silicon.
+Before Magic reads the copy, every net gets a label with its schematic name
+on its Metal1, at a point taken from the net's shapes in the NWell LVS
+report. Magic runs in batch with the kit's tech file and
+``extract/kuio_capacitance.tcl``. It extracts the capacitance to the
+substrate and between nets, with no threshold and no resistance, and the
+substrate node is IOVSS.
+
+.. code-block:: sh
+
+   python -m kuballast.own_extract kuio_drv_npbal
+
+The own netlist then holds the devices and bridges of the NWell LVS, one
+capacitor for each pair of nets and one ``dpantenna`` diode from PAD to
+IOVDD for each P+ island. Magic counts no junction of the islands, so the
+diodes are not counted twice. The bridge wells' junction to the substrate
+is in the ``kuio_nwbal`` model. A deck that uses the netlist loads
+``models/kuio_nwbal.lib`` and the kit's ``cornerDIO.lib`` and sets
+``rsh_nwell``. The copies and Magic's files are kept in
+``build/extract/kuio_drv_npbal/``.
+
+The command fails when the NWell LVS report or Magic's output is missing or
+unreadable, when Magic's netlist holds a net without a schematic name, when
+a labelled net is missing from it, and when Magic extracts a junction
+diode. A missing label means that the copy still joins that drain to PAD or
+to another drain, and the message names the net that it shares a node
+with. The command also extracts the uncut layout in the same way, and fails
+unless the cut copy's total wiring capacitance is 0.99 to 1.08 times the
+uncut layout's. The cut copy counts more, because the uncut layout holds
+each drain's coupling to PAD and to its neighbour inside one node.
+
+.. list-table:: Wiring capacitance of the drawn driver (make own_extract)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cut copy, all nets
+     - 509.90 fF in 92 capacitors
+   * - Uncut layout, all nets
+     - 484.02 fF, so a ratio of 1.054
+   * - Cut copy with each DRN_i counted as PAD
+     - 487.74 fF, a ratio of 1.008
+   * - PAD
+     - 149.67 fF
+   * - Each DRN_i
+     - 18.67 fF (DRN1 to DRN6) to 18.89 fF (DRN0)
+   * - Island diodes
+     - 4, each 14 by 1.26 um
+
+Each Magic run takes about 3 s. Magic's tech file models no junction of a
+well, so the metal over a cut well sees the substrate rather than the well,
+which lies between DRN_i and PAD. This adds about 4 fF to the drains and
+PAD.
 
 Ballast
 -------
@@ -524,7 +588,10 @@ Planted faults
 --------------
 
 Two faults are planted in a copy of the project by signoff's faults check.
-Each patch changes the generator, and each entry's build redraws the GDS.
+Each patch changes the generator. Each entry's build redraws the GDS and
+remakes the NWell LVS report and the own extraction, so that no netlist of
+the clean layout is left in the copy. A layout that the NWell LVS refuses
+is left without an own netlist.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
-The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, and a ballast check measures each finger's ballast at every corner. Its wiring capacitance, Liberty and benches are still to come (Driver block kuio_drv_npbal).
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. Its Liberty and benches are still to come (Driver block kuio_drv_npbal).
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -42,6 +42,7 @@ This creates the virtual environment `.venv` with the pinned packages of `pyproj
 3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`).
 4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
 5. `python -m kuballast.nwell_lvs run kuio_drv_npbal --own` (`make nwell_lvs`) compares the driver with its CDL in `lvs/kuio_ballast.lvs`, the kit's KLayout LVS runset with a step that extracts each NWell bridge as a `kuio_nwbal` resistor, and fails on a mismatch. On a match it writes the driver's own netlist `build/own/kuio_drv_npbal.spice`, the file that the driver's `extracted` entry in `signoff/kuio.toml` names. The deck is generated from the kit's deck; after a kit update, run `python -m kuballast.nwell_lvs generate` and commit `lvs/kuio_ballast.lvs` (Driver block kuio_drv_npbal, section NWell LVS and own netlist).
+6. `python -m kuballast.own_extract kuio_drv_npbal` (`make own_extract`) extracts the driver's wiring capacitance with Magic from a copy of its layout in which every bridge well is cut out, and adds it and the P+ island diodes to the own netlist. It writes its copies and Magic's files into `build/extract/` (Driver block kuio_drv_npbal, section Wiring capacitance).
 
 The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
 
