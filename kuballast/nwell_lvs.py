@@ -425,6 +425,13 @@ def main(argv: list[str]) -> int:
             print(line)
         if not result.matched:
             print(f"own lvs: {cell} does not match its schematic; report {result.report}", file=sys.stderr)
+
+            # remove an own netlist of an earlier layout, so that no tool reads it for this one
+            if args.own:
+                stale = own_netlist_path(cell, args.config)
+                if stale.is_file():
+                    stale.unlink()
+                    print(f"own lvs: removed {stale}, which belongs to an earlier layout", file=sys.stderr)
             return 1
         if args.own:
             target = own_netlist_path(cell, args.config)

@@ -263,6 +263,20 @@ def test_no_own_netlist_from_a_mismatch(tmp_path):
     assert not (tmp_path / "own.spice").exists()
 
 
+def test_mismatch_removes_the_own_netlist_of_an_earlier_layout(tmp_path, capsys):
+    gds = draw_one_bridge(tmp_path / "one_bridge.gds")
+    stale = tmp_path / "own" / "one_bridge.spice"
+    stale.parent.mkdir()
+    stale.write_text("* own netlist of an earlier layout\n")
+    config = tmp_path / "kuio.toml"
+    config.write_text(f'[[cell]]\nname = "one_bridge"\nextracted = "{stale}"\n')
+    code = nwell_lvs.main(["run", "one_bridge", "--gds", str(gds), "--schematic", str(CASES / "one_bridge_longer.cdl"),
+                           "--work", str(tmp_path / "lvs"), "--own", "--config", str(config)])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1 and not stale.exists() and "belongs to an earlier layout" in error
+
+
 def test_own_netlist_path_is_the_cells_extracted_entry(tmp_path):
     assert nwell_lvs.own_netlist_path("kuio_drv_npbal", ROOT / "signoff" / "kuio.toml") == \
         Path("build/own/kuio_drv_npbal.spice")

@@ -52,14 +52,22 @@ def main(argv: list[str]) -> int:
         for name, path in block_netlists.items():
             if not path.is_file():
                 raise decks.DeckError(f"{path}: no such netlist; 'make nwell_lvs' writes it")
-        found = run.characterize(specs, limits.corners, netlists, Path(args.work), args.jobs)
-        block_found = {}
+        # run the row cells' and the blocks' decks in one pool, the blocks' longest decks first
+        models = kit.spice_models()
+        init = decks.spiceinit(models)
+        cell_runs, cell_plans = run.plan_runs(specs, limits.corners, netlists, Path(args.work), models, init)
+        block_runs, block_plans = blocks.plan_runs(block_specs, limits.corners, block_netlists, Path(args.work),
+                                                   models, init)
+        jobs = args.jobs or ngspice.workers()
+        print(f"running {len(cell_runs)} decks of {len(specs)} row cells and {len(block_runs)} decks of "
+              f"{len(block_specs)} blocks on {jobs} workers", flush=True)
+        results = ngspice.run_all(block_runs + cell_runs, jobs, lambda line: print(line, flush=True))
+        found = run.assemble(specs, limits.corners, cell_plans, results)
+        block_found = blocks.assemble(block_plans, results)
         if block_specs:
-            block_start = time.monotonic()
-            block_found = blocks.characterize(block_specs, limits.corners, block_netlists, Path(args.work), args.jobs,
-                                              report=lambda line: print(line, flush=True))
-            print(f"characterised {len(block_specs)} blocks at {len(limits.corners)} corners in "
-                  f"{time.monotonic() - block_start:.1f} s", flush=True)
+            seconds = sum(results[one.name].seconds for one in block_runs)
+            print(f"the blocks' decks took {seconds:.1f} s of ngspice time, "
+                  f"{seconds / len(limits.corners):.1f} s a corner", flush=True)
         sources = ", ".join([f"{args.netlists}/*.spice", *map(str, block_netlists.values())])
 
         # write one library for each corner

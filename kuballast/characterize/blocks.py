@@ -356,12 +356,14 @@ class Plan:
 
 def runs(plan: Plan, netlist: Path, models: kit.SpiceModels, init: str, work: Path) -> list[ngspice.Run]:
     block, corner, output = plan.block, plan.corner, plan.output
-    made = {"leakage": leakage_deck(block, corner, netlist, models), "pad": pad_deck(block, output, corner, netlist, models)}
-
-    # give each input slew its own decks, so that they share the workers
+    # give each input slew its own decks, so that they share the workers, the longest first
+    made = {}
+    for i, slew in enumerate(plan.slews_ns):
+        made[f"z{i}"] = z_deck(block, output, corner, netlist, models, slew, plan.loads_pf)
     for i, slew in enumerate(plan.slews_ns):
         made[f"data{i}"] = data_deck(block, output, corner, netlist, models, slew, plan.loads_pf)
-        made[f"z{i}"] = z_deck(block, output, corner, netlist, models, slew, plan.loads_pf)
+    made["leakage"] = leakage_deck(block, corner, netlist, models)
+    made["pad"] = pad_deck(block, output, corner, netlist, models)
     return [ngspice.Run(f"{plan.stem}.{kind}", Path(work) / f"{plan.stem}.{kind}", deck, init, tuple(names))
             for kind, (deck, names) in made.items()]
 
@@ -508,12 +510,10 @@ def pad_capacitance(pad: dict[str, float], output: str, volts: float, where: str
     return PinCapacitance(rise, fall, (rise, rise), (fall, fall))
 
 
-def characterize(blocks: list[BlockSpec], corners: list[Corner], netlists: dict[str, Path], work: Path,
-                 jobs: int | None = None, slews_ns=grid.BLOCK_SLEWS_NS, loads_pf=grid.BLOCK_LOADS_PF,
-                 kit_name: str = kit.DEFAULT_KIT, report=print) -> dict[str, dict[str, BlockTables]]:
-    """Tables of every block at every corner, keyed by corner and block."""
-    models = kit.spice_models(kit_name)
-    init = decks.spiceinit(models)
+def plan_runs(blocks: list[BlockSpec], corners: list[Corner], netlists: dict[str, Path], work: Path,
+              models: kit.SpiceModels, init: str, slews_ns=grid.BLOCK_SLEWS_NS,
+              loads_pf=grid.BLOCK_LOADS_PF) -> tuple[list[ngspice.Run], list[Plan]]:
+    """The decks of every block at every corner."""
     plans, all_runs = [], []
     for corner in corners:
         for block in blocks:
@@ -524,11 +524,24 @@ def characterize(blocks: list[BlockSpec], corners: list[Corner], netlists: dict[
             plan = Plan(block, corner, block.outputs[0], tuple(slews_ns), tuple(loads_pf))
             plans.append(plan)
             all_runs += runs(plan, Path(netlists[block.name]), models, init, work)
-    report(f"running {len(all_runs)} ngspice decks of {len(blocks)} blocks on {jobs or ngspice.workers()} workers")
-    results = ngspice.run_all(all_runs, jobs, report)
+    return all_runs, plans
+
+
+def assemble(plans: list[Plan], results: dict[str, ngspice.Result]) -> dict[str, dict[str, BlockTables]]:
+    """Tables of every block at every corner from the finished runs, keyed by corner and block."""
     found: dict[str, dict[str, BlockTables]] = {}
     for plan in plans:
-        values = {run.name.rsplit(".", 1)[1]: results[run.name].values for run in all_runs
-                  if run.name.startswith(plan.stem + ".")}
+        values = {name.rsplit(".", 1)[1]: result.values for name, result in results.items()
+                  if name.startswith(plan.stem + ".")}
         found.setdefault(plan.corner.name, {})[plan.block.name] = measure(plan, values)
     return found
+
+
+def characterize(blocks: list[BlockSpec], corners: list[Corner], netlists: dict[str, Path], work: Path,
+                 jobs: int | None = None, slews_ns=grid.BLOCK_SLEWS_NS, loads_pf=grid.BLOCK_LOADS_PF,
+                 kit_name: str = kit.DEFAULT_KIT, report=print) -> dict[str, dict[str, BlockTables]]:
+    """Tables of every block at every corner, keyed by corner and block."""
+    models = kit.spice_models(kit_name)
+    all_runs, plans = plan_runs(blocks, corners, netlists, work, models, decks.spiceinit(models), slews_ns, loads_pf)
+    report(f"running {len(all_runs)} ngspice decks of {len(blocks)} blocks on {jobs or ngspice.workers()} workers")
+    return assemble(plans, ngspice.run_all(all_runs, jobs, report))

@@ -27,15 +27,10 @@ def plan(cell: CellSpec, corner: Corner, slews_ns, loads_pf):
     return timing, decks.leakage_job(cell, corner.name)
 
 
-def characterize(cells: list[CellSpec], corners: list[Corner], netlists: dict[str, Path], work: Path,
-                 jobs: int | None = None, slews_ns=grid.SLEWS_NS, loads_pf=grid.LOADS_PF,
-                 kit_name: str = kit.DEFAULT_KIT, report=print) -> dict[str, dict[str, measure.CellTables]]:
-    """Tables of every cell at every corner, keyed by corner and cell."""
-    models = kit.spice_models(kit_name)
-    init = decks.spiceinit(models)
+def plan_runs(cells: list[CellSpec], corners: list[Corner], netlists: dict[str, Path], work: Path,
+              models: kit.SpiceModels, init: str, slews_ns=grid.SLEWS_NS, loads_pf=grid.LOADS_PF):
+    """One run for each arc and side state, and one for leakage, of every cell and corner."""
     work = Path(work)
-
-    # write one run for each arc and side state, and one for leakage, of every cell and corner
     runs, plans = [], {}
     for corner in corners:
         for cell in cells:
@@ -49,11 +44,12 @@ def characterize(cells: list[CellSpec], corners: list[Corner], netlists: dict[st
                 runs.append(ngspice.Run(job.name, work / job.name, deck, init, tuple(decks.timing_names(job))))
             deck = decks.leakage_deck(cell, leak, corner, netlist, models)
             runs.append(ngspice.Run(leak.name, work / leak.name, deck, init, tuple(decks.leakage_names(cell, leak))))
+    return runs, plans
 
-    report(f"running {len(runs)} ngspice decks on {jobs or ngspice.workers()} workers")
-    results = ngspice.run_all(runs, jobs, report)
 
-    # assemble the tables of each cell
+def assemble(cells: list[CellSpec], corners: list[Corner], plans, results: dict[str, ngspice.Result],
+             slews_ns=grid.SLEWS_NS, loads_pf=grid.LOADS_PF) -> dict[str, dict[str, measure.CellTables]]:
+    """Tables of every cell at every corner from the finished runs, keyed by corner and cell."""
     found: dict[str, dict[str, measure.CellTables]] = {}
     for corner in corners:
         for cell in cells:
@@ -77,3 +73,13 @@ def characterize(cells: list[CellSpec], corners: list[Corner], netlists: dict[st
             found.setdefault(corner.name, {})[cell.name] = tables
     return found
 
+
+def characterize(cells: list[CellSpec], corners: list[Corner], netlists: dict[str, Path], work: Path,
+                 jobs: int | None = None, slews_ns=grid.SLEWS_NS, loads_pf=grid.LOADS_PF,
+                 kit_name: str = kit.DEFAULT_KIT, report=print) -> dict[str, dict[str, measure.CellTables]]:
+    """Tables of every cell at every corner, keyed by corner and cell."""
+    models = kit.spice_models(kit_name)
+    runs, plans = plan_runs(cells, corners, netlists, work, models, decks.spiceinit(models), slews_ns, loads_pf)
+    report(f"running {len(runs)} ngspice decks on {jobs or ngspice.workers()} workers")
+    results = ngspice.run_all(runs, jobs, report)
+    return assemble(cells, corners, plans, results, slews_ns, loads_pf)
