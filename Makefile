@@ -15,7 +15,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract nwell_lvs own_extract ballast characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
+.PHONY: all cells extract nwell_lvs own_extract ballast padcap characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -49,6 +49,10 @@ own_extract: nwell_lvs
 ballast: $(VENV)/installed $(BLOCK_GDS)
 	$(call timed,ballast check,$(foreach block,$(BLOCKS),\
 		$(PY) -m kuballast.ballast build/gds/$(block).gds --row ballast_spread_$(subst kuio_drv_,,$(block)) &&) true)
+
+# compare the driver's PAD capacitance in each corner's Liberty just built with a hand sum over its own netlist
+padcap: $(VENV)/installed
+	$(call timed,PAD capacitance hand sum,$(PY) -m kuballast.padcap --liberty 'build/lib/kuio_{corner}.lib')
 
 # characterise the row cells on signoff's extraction and the drivers on their own netlists
 characterize: extract own_extract
