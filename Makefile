@@ -15,7 +15,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract nwell_lvs own_extract ballast padcap characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
+.PHONY: all cells extract nwell_lvs own_extract ballast padcap standins characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -113,6 +113,14 @@ electromigration: $(VENV)/installed $(BLOCK_GDS)
 	$(call timed,conductor check,$(foreach block,$(BLOCKS),\
 		$(PY) -m kuballast.electromigration build/gds/$(block).gds build/gds/$(block).lines.json &&) true)
 
+# stand in for signoff's logic and arcs checks of the NWell-ballasted drivers: walk every legal
+# move and re-simulate each Liberty arc at one grid point on the own netlist, at every corner
+standins: $(VENV)/installed
+	$(call timed,logic stand-in,$(foreach block,$(BLOCKS),\
+		$(PY) -m kuballast.standins logic $(block) --liberty 'build/lib/kuio_{corner}.lib' &&) true)
+	$(call timed,arcs stand-in,$(foreach block,$(BLOCKS),\
+		$(PY) -m kuballast.standins arcs $(block) --liberty 'build/lib/kuio_{corner}.lib' &&) true)
+
 # run the core block's testbench on its RTL, then on the routed netlist
 tb:
 	$(call timed,rtl testbench,tb/run_bank_core.sh build/tb/rtl rtl/kuio_bank_core.v)
@@ -134,6 +142,8 @@ signoff:
 check: all
 	$(MAKE) --no-print-directory electromigration
 	$(MAKE) --no-print-directory ballast
+	$(MAKE) --no-print-directory padcap
+	$(MAKE) --no-print-directory standins
 	$(MAKE) --no-print-directory bank_core
 	$(MAKE) --no-print-directory sta
 	$(MAKE) --no-print-directory probe

@@ -581,6 +581,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", help="check this corner alone")
     parser.add_argument("--limits", type=Path, default=Path(spec.DEFAULT_PATH))
     parser.add_argument("--netlist", type=Path, help="own netlist, by default the one that signoff names")
+    parser.add_argument("--config", type=Path, default=nwell_lvs.CONFIG,
+                        help="signoff configuration whose extracted entry names the own netlist")
     parser.add_argument("--models", type=Path, help="the kit's ngspice model folder")
     parser.add_argument("--bridge-library", type=Path, default=BRIDGE_LIBRARY)
     args = parser.parse_args(argv)
@@ -591,7 +593,7 @@ def main(argv: list[str] | None = None) -> int:
         limits = spec.load(args.limits)
         corners = [limits.corner(args.corner)] if args.corner else limits.corners
         models_dir = args.models or kit.kit_dir(limits.kit) / kit.NGSPICE_MODELS
-        path = args.netlist or nwell_lvs.own_netlist_path(CELL)
+        path = args.netlist or nwell_lvs.own_netlist_path(CELL, args.config)
         say(f"padcap: reading {path}")
         netlist = read_netlist(path)
 

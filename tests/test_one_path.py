@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from kuballast import nwell_lvs, own_extract
+from kuballast import nwell_lvs, own_extract, padcap, standins
 from kuballast.characterize import __main__ as characterize
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,19 @@ def test_own_extraction_writes_and_clears_the_extracted_entry(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert code == 1 and not target.exists() and str(target) in error
+
+
+def test_stand_ins_and_hand_sum_read_the_extracted_entry(tmp_path, capsys):
+    path, target = config(tmp_path)
+    liberty = str(ROOT / "lib" / "kuio_{corner}.lib")
+    for main, arguments in ((standins.main, ["logic", CELL, "--liberty", liberty, "--corner", "tt"]),
+                            (standins.main, ["arcs", CELL, "--liberty", liberty, "--corner", "tt"]),
+                            (padcap.main, ["--liberty", liberty, "--corner", "tt"])):
+        code = main(arguments + ["--config", str(path), *(["--work", str(tmp_path / "work")]
+                                                           if main is standins.main else [])])
+        error = capsys.readouterr().err
+        print(error)
+        assert code == 1 and str(target) in error
 
 
 def test_nwell_lvs_and_every_tool_share_the_one_path(tmp_path):
