@@ -525,6 +525,224 @@ well, so the metal over a cut well sees the substrate rather than the well,
 which lies between DRN_i and PAD. This adds about 4 fF to the drains and
 PAD.
 
+Timing views
+------------
+
+``make`` characterises the driver on its own netlist at every corner of the
+specification, together with the row cells (``python -m
+kuballast.characterize``, Characterisation and views in the plan). The
+netlist's path comes from the driver's ``extracted`` entry, as it does for
+every tool that reads it. IOVDD sits at the corner's ``vddio``, PGATE and
+NGATE are driven at IOVDD level by straight ramps between the 20 and 80 %
+thresholds, and PAD carries 2, 10 or 20 pF. The grid is 3 input slews (0.1,
+0.4 and 1.6 ns) by these 3 loads. Each input slew gets two decks, one of the
+paired data edges and one of the moves into and out of Z, with one driver
+instance for each load. Leakage and PAD's capacitance take one deck each.
+The driver's decks use a ``reltol`` of 1e-3, ten times the row cells', which
+moved its delays by under 0.05 %.
+
+The driver's Liberty cell states the decode of the driver (Driver decode in
+the plan):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty entry
+     - Value
+     - Measured as
+   * - PAD ``function``
+     - ``!(PGATE&NGATE)``
+     -
+   * - PAD ``three_state``
+     - ``PGATE&!NGATE``
+     -
+   * - combinational, from PGATE and from NGATE, negative_unate
+     - ``cell_rise``, ``cell_fall`` and transitions
+     - the data edge, with PGATE and NGATE driven by one ramp from 0,0 to
+       1,1 and back, so the interlock's wait is in the delay
+   * - three_state_enable from PGATE (negative_unate) and from NGATE
+       (positive_unate)
+     - ``cell_rise`` (Z to 1) and ``cell_fall`` (Z to 0) with transitions
+     - one pin's move out of Z, with PAD starting at the other rail, where
+       it floated since the move into Z
+   * - three_state_disable from PGATE (positive_unate) and from NGATE
+       (negative_unate)
+     - ``cell_fall`` (1 to Z) and ``cell_rise`` (0 to Z) with transitions
+     - from the input's 50 % point until the current that the driver
+       drives into 10 kOhm to vddio/2 falls to half its driven value; the
+       transition is the time in which that current falls from 80 to 20 %
+   * - PGATE, NGATE capacitance
+     - charge over the vddio swing
+     - each pin's own moves into and out of Z
+   * - PAD capacitance
+     - charge over the vddio swing
+     - a source ramps PAD from 0 to vddio and back with the driver in Z
+   * - leakage_power
+     - one value for each legal state
+     - power from IOVDD and the inputs, PAD open
+   * - internal_power from PGATE and from NGATE
+     - half of the data edge's energy each
+     - energy from IOVDD over the edge's window, less leakage and, on a
+       rising PAD, the load's C V²
+
+A floating PAD never moves on a capacitor alone, so the disable delay is
+taken from the driver's current. Half its value, not a tenth, ends the
+delay, because at 2 pF the block's own PAD capacitance takes a tenth of the
+pull's current once the driver lets go. The cell is marked ``dont_use``, so
+that synthesis never maps logic onto a pad driver. Its supplies are the
+``pg_pin``\ s IOVDD and IOVSS, and the library maps IOVDD to the corner's
+vddio.
+
+``make verilog`` writes ``verilog/kuio_drv_npbal.v`` from the typical
+Liberty file. PAD leaves a ``bufif0`` that the three_state condition turns
+off. Each path from PGATE and from NGATE has the six delays (01, 10, 0z, z1,
+1z, z0) at 0.4 ns and 10 pF. A move that a pin never causes alone (0 to Z
+from PGATE, say) takes the other pin's arc. The LEF view gives PAD as
+``OUTPUT TRISTATE``, because the block only drives PAD or leaves it in Z,
+while the CDL marks it bidirectional, as the slot's net is.
+
+.. list-table:: Driver timing at 0.4 ns input slew and 10 pF (fresh-clone CI run of the timing views)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - data edge, PAD rising, ns
+     - 2.277
+     - 3.411
+     - 1.652
+   * - data edge, PAD falling, ns
+     - 1.943
+     - 2.814
+     - 1.484
+   * - PAD rise, 20 to 80 %, ns
+     - 1.326
+     - 2.055
+     - 0.912
+   * - PAD fall, 80 to 20 %, ns
+     - 1.025
+     - 1.514
+     - 0.776
+   * - Z to 1 from PGATE, ns
+     - 1.626
+     - 2.427
+     - 1.180
+   * - Z to 0 from NGATE, ns
+     - 1.295
+     - 1.878
+     - 0.983
+   * - 1 to Z from PGATE, ns
+     - 0.900
+     - 1.225
+     - 0.719
+   * - 0 to Z from NGATE, ns
+     - 0.844
+     - 1.173
+     - 0.667
+   * - PGATE capacitance, fF
+     - 33.1
+     - 32.6
+     - 33.7
+   * - NGATE capacitance, fF
+     - 30.3
+     - 29.9
+     - 30.9
+   * - PAD capacitance with the driver off, fF
+     - 535.4
+     - 545.5
+     - 519.5
+   * - leakage in Z, pW
+     - 24.9
+     - 4839
+     - 89.6
+
+The data edge is slower than a move out of Z by the interlock's wait: 0.65
+ns on the rising PAD at tt. The kit's typical Liberty gives sg13g2_IOPadOut16mA
+a rising delay of 2.58 ns at 10 pF (The kit and the tools, section The kit's
+I/O cells), but that delay starts at the kit cell's core-level input and
+includes its level shifter, so the two figures do not measure the same path.
+
+Stand-ins for logic and arcs
+----------------------------
+
+signoff simulates no netlist of the driver (section What signoff judges), so
+``make standins`` (part of ``make check``) runs the project's own two
+checks on the own netlist at tt, ss and ff. Each fails CI on a miss. Their
+decks are written by ``kuballast.standins``, not by the characteriser.
+
+.. code-block:: sh
+
+   python -m kuballast.standins logic kuio_drv_npbal --liberty 'build/lib/kuio_{corner}.lib'
+   python -m kuballast.standins arcs kuio_drv_npbal --liberty 'build/lib/kuio_{corner}.lib'
+
+``logic`` walks all three legal states and all six moves between them. In
+each state PAD is pulled through 10 kOhm to IOVDD for 40 ns and then to
+IOVSS for 40 ns. A driven state must stay within 10 % of its rail under
+both pulls, and a state in Z must follow each pull to within 10 % of that
+rail, as the Liberty's function and three_state say. ``arcs`` re-simulates
+every timing group at the middle of its indices (0.4 ns and 10 pF) and
+holds each delay and transition within 5 % or 2 ps of its table. It holds
+the capacitance of PGATE, NGATE and PAD (driver off), each leakage state and
+each pin's rise plus fall energy at that point within a factor of 1.35 of
+the Liberty, the bounds that signoff's arcs check sets. Its tests plant a
+wrong table entry, a wrong function and a PGATE capacitance taken over vdd
+instead of vddio (2.75 times too high), and each fails.
+
+In the fresh-clone CI run of the timing views every figure passed. The
+largest differences were 0.76 % on the Z to 0 delay and 1.1 ps on the
+disable transitions.
+
+``make padcap`` (part of ``make check``) compares PAD's capacitance in each
+corner's Liberty with a hand sum over the own netlist (``python -m
+kuballast.padcap``). The sum takes the wiring capacitors that leave the
+group of PAD and the DRN_i nets, the ``dpantenna`` island junctions, the
+two ``ddnwpsub`` junctions of each bridge and the drain junctions of the
+output devices (the kit's JUNCAP2 parameters), each at zero bias times the
+mean of the depletion formula over the vddio swing. It leaves out the
+output devices' gate overlap to their held gates, and it fails unless the
+Liberty value is 0.8 to 1.4 times the sum, which catches a factor of 2.
+
+.. list-table:: PAD capacitance hand sum, in fF (fresh-clone CI run of the timing views)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss
+     - ff
+   * - wiring, 39 capacitors
+     - 255.0
+     - 255.0
+     - 255.0
+   * - bridge wells, 16 junctions
+     - 159.9
+     - 162.8
+     - 157.3
+   * - output drains, 8 NMOS and 8 PMOS
+     - 40.4
+     - 44.4
+     - 36.6
+   * - P+ islands, 4
+     - 44.6
+     - 45.4
+     - 43.9
+   * - hand sum
+     - 499.9
+     - 507.6
+     - 492.8
+   * - Liberty
+     - 535.4
+     - 545.5
+     - 519.5
+   * - ratio
+     - 1.071
+     - 1.075
+     - 1.054
+
+The gap is the gate overlap that the sum leaves out. A hand run of one
+NMOS and one PMOS finger with their gates held, not part of ``make check``,
+gave about 36 fF of it over the sixteen fingers.
+
 Ballast
 -------
 
@@ -610,15 +828,31 @@ What signoff judges
 -------------------
 
 signoff's drc, lef, original and rebuilt pass on kuio_drv_npbal, and its drc
-passes on the join. signoff holds no NWell bridge in a netlist that it
-compares or simulates. Its lvs refuses the driver's schematic ("the
-schematic holds ideal elements, which can't be drawn"), its pex cannot read
-the own netlist ("XRB0 has 3 nodes, and kuio_nwbal is not defined"), and the
-``ballast`` bench, which names the driver, stops at the same words. The
-driver's ``[[cell]]`` entry names the own netlist by ``extracted``, so that
-no check ever simulates Magic's netlist, in which each drain is joined to
-PAD through its well and no ballast is left. These three items are
-``tool:`` rows on the pending list, and the NWell LVS and the ballast check
-in ``make check`` stand in for them. signoff's faults check catches both
-planted faults. The driver's Verilog model, Liberty views and benches are
-still to be built, and each open item has its row on the pending list.
+passes on the join. Its liberty check passes on the driver's Liberty but
+for one item at each corner (below). signoff holds no NWell bridge in a
+netlist that it compares or simulates. Its lvs refuses the driver's
+schematic ("the schematic holds ideal elements, which can't be drawn"), and
+its pex, logic and arcs cannot read the own netlist ("XRB0 has 3 nodes, and
+kuio_nwbal is not defined"). The ``ballast`` bench, which names the driver,
+stops at the same words. The driver's ``[[cell]]`` entry names the own
+netlist by ``extracted``, so that no check ever simulates Magic's netlist,
+in which each drain is joined to PAD through its well and no ballast is
+left. These items are ``tool:`` rows on the pending list, and the NWell LVS,
+the own extraction's comparison with Magic, the ballast check and the two
+stand-ins in ``make check`` stand in for them. signoff's faults check
+catches both planted faults.
+
+The entry also gives signoff the ``bias`` (IOVDD at vddio), the ``levels``
+(PGATE and NGATE driven at vddio, PAD's swing within 10 % of each rail) and
+the ``vectors`` (both paired data edges and every move into and out of Z)
+that it would need to simulate this driver, so the same entry serves
+kuio_drv_plain and kuio_drv_rpbal, which signoff does simulate.
+
+signoff's liberty check judges the senses of the arcs from the moves of the
+function alone, where PGATE and NGATE never move together, and not from the
+cell's vectors. It then fails the combinational arcs with "PGATE-PAD is
+combinational negative_unate, and by the function PAD rises as PGATE
+falls", though that agrees with the arc. This item is a ``tool:`` row too,
+and the arcs stand-in measures each paired edge in the sense that the arc
+states (Design review, section signoff's vector mode). The driver's benches
+are still to be built, and each open item has its row on the pending list.

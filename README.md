@@ -6,7 +6,7 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
-The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. Its Liberty and benches are still to come (Driver block kuio_drv_npbal).
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. It has a three-state Liberty view at every corner and a Verilog model, both from ngspice runs on that own netlist, and two own checks stand in for signoff's logic and arcs checks, which cannot simulate its bridges. Its benches are still to come (Driver block kuio_drv_npbal).
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -39,10 +39,10 @@ This creates the virtual environment `.venv` with the pinned packages of `pyproj
 1. It writes the lclayout technology file into `build/`, generates every row cell into `build/gds/` and writes the LEF views into `build/lef/`. The finishing step fills each source and drain with as many contacts as the kit's rules allow. Builds in different folders, under Python 3.12 or later, give byte-identical GDS files.
    It then draws kuio_drv_npbal (`python -m kuballast.blocks.driver`) with its LEF view, and the slot join test cell, which places the driver between two kit I/O cells (`python -m kuballast.blocks.join`).
 2. `signoff extract signoff/kuio.toml` writes the extracted netlists of the row cells, with wire and contact resistance, into `build/extracted/`. The driver is left out, because Magic joins each of its drains to PAD through the bridge well.
-3. `python -m kuballast.characterize` simulates every arc, input state and grid point in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`).
-4. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
-5. `python -m kuballast.nwell_lvs run kuio_drv_npbal --own` (`make nwell_lvs`) compares the driver with its CDL in `lvs/kuio_ballast.lvs`, the kit's KLayout LVS runset with a step that extracts each NWell bridge as a `kuio_nwbal` resistor, and fails on a mismatch. On a match it writes the driver's own netlist `build/own/kuio_drv_npbal.spice`, the file that the driver's `extracted` entry in `signoff/kuio.toml` names. The deck is generated from the kit's deck; after a kit update, run `python -m kuballast.nwell_lvs generate` and commit `lvs/kuio_ballast.lvs` (Driver block kuio_drv_npbal, section NWell LVS and own netlist).
-6. `python -m kuballast.own_extract kuio_drv_npbal` (`make own_extract`) extracts the driver's wiring capacitance with Magic from a copy of its layout in which every bridge well is cut out, and adds it and the P+ island diodes to the own netlist. It writes its copies and Magic's files into `build/extract/` (Driver block kuio_drv_npbal, section Wiring capacitance).
+3. `python -m kuballast.nwell_lvs run kuio_drv_npbal --own` (`make nwell_lvs`) compares the driver with its CDL in `lvs/kuio_ballast.lvs`, the kit's KLayout LVS runset with a step that extracts each NWell bridge as a `kuio_nwbal` resistor, and fails on a mismatch. On a match it writes the driver's own netlist `build/own/kuio_drv_npbal.spice`, the file that the driver's `extracted` entry in `signoff/kuio.toml` names. The deck is generated from the kit's deck; after a kit update, run `python -m kuballast.nwell_lvs generate` and commit `lvs/kuio_ballast.lvs` (Driver block kuio_drv_npbal, section NWell LVS and own netlist).
+4. `python -m kuballast.own_extract kuio_drv_npbal` (`make own_extract`) extracts the driver's wiring capacitance with Magic from a copy of its layout in which every bridge well is cut out, and adds it and the P+ island diodes to the own netlist. It writes its copies and Magic's files into `build/extract/` (Driver block kuio_drv_npbal, section Wiring capacitance).
+5. `python -m kuballast.characterize` simulates every arc, input state and grid point of the row cells and of the driver in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`). It takes the driver's netlist from its `extracted` entry (Driver block kuio_drv_npbal, section Timing views).
+6. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
 
 The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
 
@@ -64,6 +64,8 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 
 `make ballast` measures each output finger's ballast in the driver's GDS (`python -m kuballast.ballast`): its NWell bridge at the corner's `rsh_nwell`, and its contacts, vias and metal to the PAD pin at the kit's typical values. It prints every finger, the least, the greatest and the spread at every corner, and fails when the spread passes the specification's row `ballast_spread_npbal` or when it measures fewer bridges than the layout has output NMOS fingers (Driver block kuio_drv_npbal, section Ballast).
 
+`make padcap` compares the driver's PAD capacitance in each corner's Liberty with a hand sum of its wiring and junctions over the own netlist (`python -m kuballast.padcap`), and fails outside 0.8 to 1.4 times the sum. `make standins` runs the two checks that stand in for signoff's logic and arcs checks on the driver's own netlist at every corner (`python -m kuballast.standins`): every legal state and move against the Liberty's function and three_state, and every Liberty arc, pin capacitance, leakage state and energy at one grid point against a re-simulation (Driver block kuio_drv_npbal, section Stand-ins for logic and arcs).
+
 `make probe` simulates the driver's hand CDL, with the P+ island diodes measured in its GDS, beside the kit's sg13g2_IOPadOut16mA in ngspice (`python -m kuballast.blocks.probe`). It fails unless the driver's PAD current at tt is at least the kit cell's in both directions and its toggle rate into cpad at ss meets the specification's row `toggle_npbal` (Driver block kuio_drv_npbal, section Drive and toggle rate).
 
 Run the tests with:
@@ -72,7 +74,7 @@ Run the tests with:
 make check
 ```
 
-This rebuilds every cell and its views from source as `make` does, with the driver's NWell LVS, runs the conductor check (`make electromigration`) and the ballast check (`make ballast`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds every cell and its views from source as `make` does, with the driver's NWell LVS and own extraction, runs the conductor check (`make electromigration`), the ballast check (`make ballast`), the PAD capacitance hand sum (`make padcap`) and the driver's stand-ins (`make standins`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -117,4 +119,4 @@ The characteriser drives each input with a straight ramp whose 20 % and 80 % poi
 
 Each output is checked against its function in every input state before a file is written. An ngspice run that fails, a measure that does not resolve and an output that does not settle within its 10 ns window each stop the characterisation with an error that names the run folder under `build/characterize/`.
 
-The Verilog models take each path delay from the typical Liberty file at 50 ps input slew and 10 fF load.
+The Verilog models take each path delay from the typical Liberty file at 50 ps input slew and 10 fF load, and the driver's at 0.4 ns and 10 pF.
