@@ -502,7 +502,7 @@ unless the cut copy's total wiring capacitance is 0.99 to 1.08 times the
 uncut layout's. The cut copy counts more, because the uncut layout holds
 each drain's coupling to PAD and to its neighbour inside one node.
 
-.. list-table:: Wiring capacitance of the drawn driver (make own_extract)
+.. list-table:: Wiring capacitance of the drawn driver (make own_extract in the fresh-clone CI run of the timing views)
    :header-rows: 1
 
    * - Figure
