@@ -477,7 +477,13 @@ on its Metal1, at a point taken from the net's shapes in the NWell LVS
 report. Magic runs in batch with the kit's tech file and
 ``extract/kuio_capacitance.tcl``. It extracts the capacitance to the
 substrate and between nets, with no threshold and no resistance, and the
-substrate node is IOVSS.
+substrate node is IOVSS. Magic is used rather than klayout-pex because it is
+the extractor behind signoff's own extraction of every other cell, so the
+driver's capacitance is counted as the row cells' is. klayout-pex would
+need an environment of its own (Python 3.12 and klayout 0.30.12, beside
+lclayout's klayout 0.29.12), and its 2.5D engine gave 15 to 22 % less
+capacitance than signoff's extraction on the row cells (The kit and the
+tools, section klayout-pex).
 
 .. code-block:: sh
 

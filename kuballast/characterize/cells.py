@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -126,22 +125,12 @@ class BlockSpec:
 
 def read_pininfo(path: Path, cell: str) -> tuple[list[str], dict[str, str]]:
     """Ports and PININFO directions of a block's CDL, whose supplies need not be VDD and VSS."""
-    path = Path(path)
-    if not path.is_file():
-        raise CellError(f"{path}: no such netlist")
-    text = path.read_text()
-    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
-    if header is None:
-        raise CellError(f"{path}: no .SUBCKT {cell}")
-    ports = header.group(1).split()
-    info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text[header.end():], re.IGNORECASE | re.MULTILINE)
-    if info is None:
-        raise CellError(f"{path}: {cell} has no *.PININFO line")
+    try:
+        ports, kinds = generate.read_pininfo(path, cell)
+    except generate.GenerateError as error:
+        raise CellError(str(error)) from None
     directions = {}
-    for item in info.group(1).split():
-        name, _, kind = item.partition(":")
-        if name not in ports:
-            raise CellError(f"{path}: PININFO names {name}, which is not a port of {cell}")
+    for name, kind in kinds.items():
         if kind not in CDL_DIRECTIONS:
             raise CellError(f"{path}: pin {name} has direction '{kind}'; use I, O or B")
         directions[name] = CDL_DIRECTIONS[kind]

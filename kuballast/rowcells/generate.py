@@ -47,7 +47,8 @@ class Schematic:
     devices: list[Device]
 
 
-def read_cdl(path: Path, cell: str) -> Schematic:
+def read_pininfo(path: Path, cell: str) -> tuple[list[str], dict[str, str]]:
+    """Ports of a cell's CDL and the letter that its PININFO line gives each one."""
     path = Path(path)
     if not path.is_file():
         raise GenerateError(f"{path}: no such netlist")
@@ -56,18 +57,27 @@ def read_cdl(path: Path, cell: str) -> Schematic:
     if header is None:
         raise GenerateError(f"{path}: no .SUBCKT {cell}")
     ports = header.group(1).split()
-    if not {"VDD", "VSS"} <= set(ports):
-        raise GenerateError(f"{path}: {cell} needs ports VDD and VSS")
-
-    # take pin directions from the CDL's PININFO line
     info = re.search(r"^\*\.PININFO\s+([^\n]*)$", text[header.end():], re.IGNORECASE | re.MULTILINE)
     if info is None:
         raise GenerateError(f"{path}: {cell} has no *.PININFO line")
-    directions = {}
+    kinds = {}
     for item in info.group(1).split():
         name, _, kind = item.partition(":")
         if name not in ports:
             raise GenerateError(f"{path}: PININFO names {name}, which is not a port of {cell}")
+        kinds[name] = kind
+    return ports, kinds
+
+
+def read_cdl(path: Path, cell: str) -> Schematic:
+    path = Path(path)
+    ports, kinds = read_pininfo(path, cell)
+    if not {"VDD", "VSS"} <= set(ports):
+        raise GenerateError(f"{path}: {cell} needs ports VDD and VSS")
+
+    # take pin directions from the CDL's PININFO line
+    directions = {}
+    for name, kind in kinds.items():
         if name not in ("VDD", "VSS"):
             if kind not in PIN_DIRECTIONS:
                 raise GenerateError(f"{path}: pin {name} has direction '{kind}'; use I or O")
