@@ -482,8 +482,8 @@ the extractor behind signoff's own extraction of every other cell, so the
 driver's capacitance is counted as the row cells' is. klayout-pex would
 need an environment of its own (Python 3.12 and klayout 0.30.12, beside
 lclayout's klayout 0.29.12), and its 2.5D engine gave 15 to 22 % less
-capacitance than signoff's extraction on the row cells (The kit and the
-tools, section klayout-pex).
+capacitance than signoff's extraction on the row cells (Notes on the kit
+and the tools, section klayout-pex).
 
 .. code-block:: sh
 
@@ -665,7 +665,7 @@ while the CDL marks it bidirectional, as the slot's net is.
 
 The data edge is slower than a move out of Z by the interlock's wait: 0.65
 ns on the rising PAD at tt. The kit's typical Liberty gives sg13g2_IOPadOut16mA
-a rising delay of 2.58 ns at 10 pF (The kit and the tools, section The kit's
+a rising delay of 2.58 ns at 10 pF (Notes on the kit and the tools, section The kit's
 I/O cells), but that delay starts at the kit cell's core-level input and
 includes its level shifter, so the two figures do not measure the same path.
 
