@@ -536,6 +536,15 @@ def io_edges(kit: str = DEFAULT_KIT, reference: str = IO_REFERENCE, gds_path=Non
 
 # Simulation models
 
+# The island diodes and the NWell bridge's junction take the kit's diode
+# library, which has the one section at every corner.
+DIODE_LIBRARY = "cornerDIO.lib"
+DIODE_SECTION = "dio_tt"
+
+# the project's NWell bridge model, which every deck of a ballasted driver includes
+BRIDGE_MODEL = Path(__file__).resolve().parent.parent / "models" / "kuio_nwbal.lib"
+
+
 @dataclass(frozen=True)
 class SpiceModels:
     corner_libs: dict[str, Path]
@@ -811,3 +820,11 @@ def sheet_resistance(conductor: str, kit: str = DEFAULT_KIT, itf_path=None) -> f
 def cut_resistance(via: str, kit: str = DEFAULT_KIT, itf_path=None) -> float:
     """Typical resistance of one cut of a via in ohm (VIA RPV); the contact to Activ is ContIntActiv."""
     return _interconnect_value(_kit_file(kit, itf_path, INTERCONNECT_TYP), "VIA", via, "RPV")
+
+
+def diode_library(models: SpiceModels) -> Path:
+    """The kit's diode library beside its MOS libraries."""
+    path = models.corner_libs["MOShv"].parent / DIODE_LIBRARY
+    if not path.is_file():
+        raise KitError(f"model library {path} does not exist")
+    return path

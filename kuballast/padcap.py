@@ -20,11 +20,8 @@ BRIDGE = "kuio_nwbal"
 ISLAND = "dpantenna"
 WELL = "ddnwpsub"
 DEFAULT_LIBERTY = "lib/kuio_{corner}.lib"
-BRIDGE_LIBRARY = Path(__file__).resolve().parents[1] / "models" / "kuio_nwbal.lib"
 
 # take the sections that the driver's characteriser takes
-DIODE_LIBRARY = "cornerDIO.lib"
-DIODE_SECTION = "dio_tt"
 MOS_LIBRARY = "cornerMOShv.lib"
 
 # the PSP model behind each hv device at rfmode=0, as the kit's wrapper picks it
@@ -471,7 +468,7 @@ def hand_sum(netlist: OwnNetlist, corner: spec.Corner, models_dir: Path, bridge_
     terms.add("wiring", sum(wiring), 1.0, len(wiring))
 
     # open the models that the characteriser loads
-    diodes = open_library(models_dir / DIODE_LIBRARY, DIODE_SECTION)
+    diodes = open_library(models_dir / kit.DIODE_LIBRARY, kit.DIODE_SECTION)
     transistors = open_library(models_dir / MOS_LIBRARY, f"mos_{corner.process}")
     bridges = open_library(bridge_library, None)
     bridge = bridges.subckt(BRIDGE)
@@ -553,7 +550,7 @@ def liberty_pad(path: Path, cell: str = CELL) -> PadValue:
 def check_corner(netlist: OwnNetlist, corner: spec.Corner, liberty: Path, models_dir: Path,
                  bridge_library: Path, band: tuple[float, float] = BAND) -> bool:
     say(f"padcap: corner {corner.name}, vddio {corner.vddio:g} V, junctions over a reverse bias of 0 to "
-        f"{corner.vddio:g} V, models {MOS_LIBRARY} mos_{corner.process}, {DIODE_LIBRARY} {DIODE_SECTION} "
+        f"{corner.vddio:g} V, models {MOS_LIBRARY} mos_{corner.process}, {kit.DIODE_LIBRARY} {kit.DIODE_SECTION} "
         f"and {bridge_library.name}")
     terms = list(hand_sum(netlist, corner, models_dir, bridge_library))
     pad = liberty_pad(liberty)
@@ -584,7 +581,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--config", type=Path, default=nwell_lvs.CONFIG,
                         help="signoff configuration whose extracted entry names the own netlist")
     parser.add_argument("--models", type=Path, help="the kit's ngspice model folder")
-    parser.add_argument("--bridge-library", type=Path, default=BRIDGE_LIBRARY)
+    parser.add_argument("--bridge-library", type=Path, default=kit.BRIDGE_MODEL)
     args = parser.parse_args(argv)
     started = time.monotonic()
 

@@ -574,3 +574,14 @@ def test_interconnect_of_missing_file_fails(tmp_path):
         kit.sheet_resistance("Metal1", itf_path=path)
     with pytest.raises(kit.KitError, match="nokit"):
         kit.cut_resistance("Via1", "nokit")
+
+
+def test_diode_library_lies_beside_the_mos_libraries(tmp_path):
+    assert kit.diode_library(kit.spice_models()).name == kit.DIODE_LIBRARY
+    assert kit.BRIDGE_MODEL.is_file()
+
+    # a model folder without the diode library must fail
+    (tmp_path / "cornerMOShv.lib").write_text("* stands for the kit's library\n")
+    models = kit.SpiceModels({"MOShv": tmp_path / "cornerMOShv.lib"}, ())
+    with pytest.raises(kit.KitError, match="cornerDIO.lib does not exist"):
+        kit.diode_library(models)

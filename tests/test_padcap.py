@@ -58,7 +58,7 @@ def hand_terms(volts: float, mos_factor: float) -> dict[str, tuple[float, float]
 
 def found_terms(corner: str, netlist: Path = CASE) -> dict[str, tuple[float, float]]:
     terms = padcap.hand_sum(padcap.read_netlist(netlist), spec.load(LIMITS).corner(corner), models_dir(),
-                            padcap.BRIDGE_LIBRARY)
+                            kit.BRIDGE_MODEL)
     for term in terms:
         print(f"{term.name}: {term.zero * 1e15:.4f} fF x {term.factor:.4f} = {term.swing * 1e15:.4f} fF")
     return {term.name: (term.zero, term.swing) for term in terms}
@@ -210,7 +210,7 @@ def test_model_file_lacking_a_parameter_fails(tmp_path, capsys, name, old, new, 
 
 def test_bridge_library_lacking_a_parameter_fails(tmp_path, capsys):
     library = tmp_path / "kuio_nwbal.lib"
-    library.write_text(padcap.BRIDGE_LIBRARY.read_text().replace(".param tap=0.34u\n", ""))
+    library.write_text(kit.BRIDGE_MODEL.read_text().replace(".param tap=0.34u\n", ""))
     code, _, err = run(capsys, "--netlist", CASE, "--liberty", liberty(tmp_path, 0.1, 0.1), "--corner", "tt",
                        "--bridge-library", library)
     assert code == 1 and "needs 'tap'" in err

@@ -25,7 +25,7 @@ def quiet(line):
 
 def bench(*netlists):
     models = kit.spice_models()
-    return probe.Bench(models, probe.diode_library(models), tuple(netlists))
+    return probe.Bench(models, kit.diode_library(models), tuple(netlists))
 
 
 # CDL conversion
@@ -222,7 +222,7 @@ def test_island_diodes_in_deck_match_hand_sum(tmp_path):
     note = f"with {probe.island_note(islands, gds)}"
     probe.add_islands(netlist, cell, "PAD", "IOVDD", islands, note)
     driver = replace(driver, note=note)
-    setup = bench(netlist, ROOT / probe.BRIDGE_LIBRARY)
+    setup = bench(netlist, kit.BRIDGE_MODEL)
     deck, names = probe.current_deck([driver], CORNER, setup)
 
     # check the deck's count and area, and one diode an island with its long side as w
@@ -263,7 +263,7 @@ def test_current_signs_match_hand_calculation(tmp_path):
 def test_deck_without_rsh_nwell_fails(tmp_path):
     netlist = tmp_path / "small_driver.spice"
     probe.convert_file(CASES / "small_driver.cdl", netlist, BRIDGES)
-    setup = bench(netlist, ROOT / probe.BRIDGE_LIBRARY)
+    setup = bench(netlist, kit.BRIDGE_MODEL)
     driver = probe.block_driver("small_driver", decks.subckt_ports(netlist, "small_driver"))
     deck, names = probe.current_deck([driver], CORNER, setup)
 

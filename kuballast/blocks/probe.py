@@ -20,14 +20,11 @@ from kuballast.views import lef
 DEFAULT_CDL = "cells/kuio_drv_npbal.cdl"
 DEFAULT_GDS = "build/gds/kuio_drv_npbal.gds"
 DEFAULT_WORK = "build/probe"
-BRIDGE_LIBRARY = Path("models/kuio_nwbal.lib")
 KIT_IO_NETLIST = Path("libs.ref/sg13g2_io/spice/sg13g2_io.spi")
 KIT_CELL = "sg13g2_IOPadOut16mA"
 TOGGLE_ROW = "toggle_npbal"
 
 # the bridge library and the island diodes ask for this section at every corner
-DIODE_LIBRARY = "cornerDIO.lib"
-DIODE_SECTION = "dio_tt"
 
 # The driver's P+ islands on PAD are diodes to the IOVDD well that its CDL
 # leaves out, because LVS extracts none there. The probe measures them in the
@@ -371,17 +368,10 @@ class Bench:
     netlists: tuple[Path, ...]
 
 
-def diode_library(models: kit.SpiceModels) -> Path:
-    path = models.corner_libs["MOShv"].parent / DIODE_LIBRARY
-    if not path.is_file():
-        raise ProbeError(f"model library {path} does not exist")
-    return path
-
-
 def _header(title: str, corner: spec.Corner, bench: Bench, notes=()) -> list[str]:
     lines = decks.header(title, corner, bench.netlists[0], bench.models)
     lines[1:1] = [f"* {note}" for note in notes]
-    lines += [f".lib {bench.diodes} {DIODE_SECTION}", f".param rsh_nwell={corner.rsh_nwell:g}"]
+    lines += [f".lib {bench.diodes} {kit.DIODE_SECTION}", f".param rsh_nwell={corner.rsh_nwell:g}"]
     lines += [f".include {Path(netlist).resolve()}" for netlist in bench.netlists[1:]]
     return lines
 
@@ -577,13 +567,13 @@ def run(cdl: Path, gds: Path, work: Path, limits: spec.Spec, kit_name: str = kit
 
     # find the kit's models and cells
     models = kit.spice_models(kit_name)
-    diodes = diode_library(models)
+    diodes = kit.diode_library(models)
     io_netlist = kit.kit_dir(kit_name) / KIT_IO_NETLIST
     io_text = _read(io_netlist, "kit I/O netlist")
 
     # convert the CDL and strip the kit's cell for the transient
     block_netlist = work / f"{Path(cdl).stem}.spice"
-    cell = convert_file(cdl, block_netlist, library_cells(BRIDGE_LIBRARY))
+    cell = convert_file(cdl, block_netlist, library_cells(kit.BRIDGE_MODEL))
     report(f"probe: converted {cdl} to {block_netlist}")
     block = block_driver(cell, decks.subckt_ports(block_netlist, cell))
     theirs = kit_driver(decks.subckt_ports(io_netlist, KIT_CELL))
@@ -602,9 +592,9 @@ def run(cdl: Path, gds: Path, work: Path, limits: spec.Spec, kit_name: str = kit
     report(f"probe: {cell} gains {added}")
 
     # run the currents and the four searches side by side, one folder each
-    ours = Bench(models, diodes, (block_netlist, BRIDGE_LIBRARY))
+    ours = Bench(models, diodes, (block_netlist, kit.BRIDGE_MODEL))
     kits = Bench(models, diodes, (stripped,))
-    both = Bench(models, diodes, (block_netlist, BRIDGE_LIBRARY, io_netlist))
+    both = Bench(models, diodes, (block_netlist, kit.BRIDGE_MODEL, io_netlist))
     searches = {(corner.name, driver.cell): (driver, corner, bench)
                 for driver, bench in ((block, ours), (theirs_toggling, kits)) for corner in (ss, tt)}
     jobs = min(1 + len(searches), ngspice.workers())

@@ -14,9 +14,6 @@ from kuballast.characterize.measure import (FARAD_TO_PF, JOULE_TO_PJ, LOGIC_MARG
                                             PinCapacitance, mean)
 from kuballast.spec import Corner
 
-BRIDGE_LIBRARY = Path(__file__).resolve().parents[2] / "models" / "kuio_nwbal.lib"
-DIODE_LIBRARY = "cornerDIO.lib"
-DIODE_SECTION = "dio_tt"
 
 # a driven PAD must carry this share of the pull's nominal current before a disable edge
 HELD_CURRENT_FRACTION = 0.9
@@ -137,13 +134,11 @@ def z_sequence(block: BlockSpec, output: str) -> Sequence:
 
 
 def header(title: str, corner: Corner, netlist: Path, models: kit.SpiceModels) -> list[str]:
-    diodes = models.corner_libs["MOShv"].parent / DIODE_LIBRARY
-    if not diodes.is_file():
-        raise DeckError(f"model library {diodes} does not exist")
-    if not BRIDGE_LIBRARY.is_file():
-        raise DeckError(f"{BRIDGE_LIBRARY} does not exist")
+    diodes = kit.diode_library(models)
+    if not kit.BRIDGE_MODEL.is_file():
+        raise DeckError(f"{kit.BRIDGE_MODEL} does not exist")
     lines = decks.header(title, corner, netlist, models)
-    lines += [f".lib {diodes} {DIODE_SECTION}", f".include {BRIDGE_LIBRARY}",
+    lines += [f".lib {diodes} {kit.DIODE_SECTION}", f".include {kit.BRIDGE_MODEL}",
               f".param rsh_nwell={corner.rsh_nwell:g}"]
     return lines
 

@@ -147,6 +147,32 @@ def write(corner: Corner, cells: list[CellTables], source: str, blocks=()) -> st
     return "\n".join(lines) + "\n"
 
 
+def _leakage(states, power: str) -> list[str]:
+    lines = []
+    for state, value in states:
+        lines += ["    leakage_power () {",
+                  f'      when : "{function.when(state)}";',
+                  f"      value : {number(value)};",
+                  f'      related_pg_pin : "{power}";',
+                  "    }"]
+    return lines
+
+
+def _pg_pins(power: str, ground: str) -> list[str]:
+    lines = []
+    for name, kind in ((power, "primary_power"), (ground, "primary_ground")):
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
+    return lines
+
+
+def _capacitance(cap) -> list[str]:
+    return [f"      capacitance : {number(cap.mean_pf)};",
+            f"      rise_capacitance : {number(cap.rise_pf)};",
+            f"      rise_capacitance_range ({number(cap.rise_range[0])}, {number(cap.rise_range[1])});",
+            f"      fall_capacitance : {number(cap.fall_pf)};",
+            f"      fall_capacitance_range ({number(cap.fall_range[0])}, {number(cap.fall_range[1])});"]
+
+
 def _cell(tables: CellTables, delay: str, energy: str, slews, loads) -> list[str]:
     cell = tables.cell
     lines = [
@@ -155,29 +181,15 @@ def _cell(tables: CellTables, delay: str, energy: str, slews, loads) -> list[str
         f"    cell_leakage_power : {number(tables.cell_leakage_pw)};",
     ]
 
-    # give every input state its leakage
-    for state, power in tables.leakage_pw:
-        lines += ["    leakage_power () {",
-                  f'      when : "{function.when(state)}";',
-                  f"      value : {number(power)};",
-                  f'      related_pg_pin : "{POWER}";',
-                  "    }"]
-    for name, kind in ((POWER, "primary_power"), (GROUND, "primary_ground")):
-        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
-
-    # give inputs their charge-over-swing capacitance
+    # give every input state its leakage, and inputs their charge-over-swing capacitance
+    lines += _leakage(tables.leakage_pw, POWER) + _pg_pins(POWER, GROUND)
     for pin in cell.inputs:
-        cap = tables.capacitance[pin]
         lines += [
             f"    pin ({pin}) {{",
             "      direction : input;",
             f'      related_power_pin : "{POWER}";',
             f'      related_ground_pin : "{GROUND}";',
-            f"      capacitance : {number(cap.mean_pf)};",
-            f"      rise_capacitance : {number(cap.rise_pf)};",
-            f"      rise_capacitance_range ({number(cap.rise_range[0])}, {number(cap.rise_range[1])});",
-            f"      fall_capacitance : {number(cap.fall_pf)};",
-            f"      fall_capacitance_range ({number(cap.fall_range[0])}, {number(cap.fall_range[1])});",
+            *_capacitance(tables.capacitance[pin]),
             f"      max_transition : {number(slews[-1])};",
             "    }",
         ]
@@ -229,23 +241,11 @@ def _block(tables, delay: str, energy: str) -> list[str]:
         "    dont_use : true;",
         f"    cell_leakage_power : {number(tables.cell_leakage_pw)};",
     ]
-    for state, value in tables.leakage_pw:
-        lines += ["    leakage_power () {",
-                  f'      when : "{function.when(state)}";',
-                  f"      value : {number(value)};",
-                  f'      related_pg_pin : "{power}";',
-                  "    }"]
-    for name, kind in ((power, "primary_power"), (ground, "primary_ground")):
-        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
+    lines += _leakage(tables.leakage_pw, power) + _pg_pins(power, ground)
 
     # give inputs and the three-state output their charge-over-swing capacitance
     def capacitance(pin: str) -> list[str]:
-        cap = tables.capacitance[pin]
-        return [f"      capacitance : {number(cap.mean_pf)};",
-                f"      rise_capacitance : {number(cap.rise_pf)};",
-                f"      rise_capacitance_range ({number(cap.rise_range[0])}, {number(cap.rise_range[1])});",
-                f"      fall_capacitance : {number(cap.fall_pf)};",
-                f"      fall_capacitance_range ({number(cap.fall_range[0])}, {number(cap.fall_range[1])});"]
+        return _capacitance(tables.capacitance[pin])
 
     for pin in block.inputs:
         lines += [f"    pin ({pin}) {{", "      direction : input;",
