@@ -15,7 +15,7 @@ define timed
 	echo "== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all cells extract nwell_lvs own_extract ballast padcap standins characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
+.PHONY: all cells extract nwell_lvs own_extract ballast padcap standins spec characterize verilog placements views datasheets bank_core sta probe electromigration tb tb_routed test signoff check clean
 
 all: verilog
 
@@ -121,6 +121,14 @@ standins: $(VENV)/installed
 	$(call timed,arcs stand-in,$(foreach block,$(BLOCKS),\
 		$(PY) -m kuballast.standins arcs $(block) --liberty 'build/lib/kuio_{corner}.lib' &&) true)
 
+# run every bench of the NWell-ballasted drivers at every corner on their own netlists, against
+# the specification's rows, and hold the committed figures that the datasheets read to the run
+DRIVER_FIGURES := doc/cells/kuio_drv_npbal_figures.csv
+
+spec: $(VENV)/installed
+	$(call timed,bench decks,$(PY) -m kuballast.benches write --check)
+	$(call timed,spec runner,$(PY) -m kuballast.specrun $(BLOCKS) --committed $(DRIVER_FIGURES))
+
 # run the core block's testbench on its RTL, then on the routed netlist
 tb:
 	$(call timed,rtl testbench,tb/run_bank_core.sh build/tb/rtl rtl/kuio_bank_core.v)
@@ -144,6 +152,7 @@ check: all
 	$(MAKE) --no-print-directory ballast
 	$(MAKE) --no-print-directory padcap
 	$(MAKE) --no-print-directory standins
+	$(MAKE) --no-print-directory spec
 	$(MAKE) --no-print-directory bank_core
 	$(MAKE) --no-print-directory sta
 	$(MAKE) --no-print-directory probe

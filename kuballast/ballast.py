@@ -388,7 +388,11 @@ def report(fingers: list[Finger], limits: spec.Spec, limit: spec.Limit, values: 
         print(f"ballast: least {least:.3f} ohm (finger {ohms.index(least)}), greatest {greatest:.3f} ohm "
               f"(finger {ohms.index(greatest)})")
         if bench:
+            # name the least and greatest finger beside the spread, with the variant's prefix
+            variant = limit.figure.partition('.')[2].partition("_")[0]
             print(f"{limit.figure.partition('.')[2]} = {spread:.4f}")
+            print(f"{variant}_least_ohm = {least:.3f}")
+            print(f"{variant}_greatest_ohm = {greatest:.3f}")
         else:
             print(f"{limit.figure} = {spread:.4f} {limit.unit} at {corner.name} (max {limit.max:g} {limit.unit}, "
                   f"row {limit.name}), {MODEL}")
