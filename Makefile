@@ -5,6 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 ROW_CELLS := kuio_pre_nand2 kuio_pre_nor2
 BLOCKS := kuio_drv_npbal
+DRIVER_FIGURES := doc/cells/kuio_drv_npbal_figures.csv
 SIGNOFF_LOG := build/signoff.out
 BANK_CORE := build/bank_core
 BANK_CORE_RESULTS := $(BANK_CORE)/results/ihp-sg13g2/kuio_bank_core/base
@@ -71,11 +72,13 @@ placements: $(VENV)/installed
 		echo "error: CELLS='$(CELLS)' must name row cells of this library: $(ROW_CELLS)" >&2; exit 2; fi
 	$(PY) -m kuballast.rowcells.generate --place $(CELLS)
 
-# copy freshly built views over the committed ones, and write the datasheets from them
+# copy freshly built views and bench figures over the committed ones, and write the datasheets from them
 views: all
+	$(PY) -m kuballast.specrun $(BLOCKS)
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/spec/values.csv $(DRIVER_FIGURES)
 	$(MAKE) --no-print-directory datasheets
 
 # place and route the core block with the committed row-cell views and the GDS just built
@@ -123,8 +126,6 @@ standins: $(VENV)/installed
 
 # run every bench of the NWell-ballasted drivers at every corner on their own netlists, against
 # the specification's rows, and hold the committed figures that the datasheets read to the run
-DRIVER_FIGURES := doc/cells/kuio_drv_npbal_figures.csv
-
 spec: $(VENV)/installed
 	$(call timed,bench decks,$(PY) -m kuballast.benches write --check)
 	$(call timed,spec runner,$(PY) -m kuballast.specrun $(BLOCKS) --committed $(DRIVER_FIGURES))

@@ -399,8 +399,9 @@ The driver's figures take ``rsh_nwell`` at 1000 Ohm per square (tt) and
 cpad), because with them ngspice stops with "Timestep too small" at the
 diodes' internal node. With 12 um PMOS fingers the driver sourced 5.00 mA at
 2.9 V, below the kit's 5.52 mA, so the fingers were widened to 14 um. The
-probe is a schematic check of the sizing. The driver's benches on its own
-extraction, against the locked rows, are still to come.
+probe is a schematic check of the sizing. The driver's benches measure the
+own netlist with its wiring capacitance against the locked rows (section
+Benches).
 
 NWell LVS and own netlist
 -------------------------
@@ -808,10 +809,131 @@ of tap and island as drawn, gives 0.1557 squares (the test
 ``test_laplace_solve_of_the_drawn_bridge``), so the model reads the bridge
 about 7 % high. The well's depth is not modelled either.
 
+Benches
+-------
+
+The benches measure the driver the way the specification states its rows,
+on the own netlist with its wiring capacitance, at every corner of the
+specification, and with PAD loaded by ``cpad``. They are entries of
+``signoff/kuio.toml`` that name the driver, written once in signoff's form,
+so that signoff can run the same benches on kuio_drv_plain and
+kuio_drv_rpbal. signoff cannot simulate this driver's bridges, so the
+project's spec runner runs them here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Bench
+     - Kind
+     - What it measures
+   * - ``toggle_npbal``
+     - deck
+     - PGATE and NGATE move together between 0 V and vddio with the 0.2 ns
+       edges of ``kuballast.spec``. At the row's 50 MHz the deck measures
+       PAD's swing, its 10 to 90 % rise and fall times and the delays from
+       the gate edges to PAD at half of vddio. A geometric bisection of 10
+       steps between 10 and 2000 MHz then finds the highest rate at which
+       PAD reaches 90 % of vddio and falls to 10 % in each of periods 3 to
+       6 of a 7-period run (row ``toggle_npbal``). A search that never
+       passes, or never fails, prints an error.
+   * - ``zstate_npbal``
+     - deck
+     - Four instances start driven and move into Z at 10 ns, PGATE up from
+       PAD driven high or NGATE down from PAD driven low. With PAD open it
+       gives the IOVDD current (row ``zstate_npbal``). With PAD held at
+       0 V after driving it high, and at vddio after driving it low, it
+       gives the current into PAD. Each current is the mean from 150 to
+       200 ns.
+   * - ``drive_npbal``
+     - command
+     - ``python -m kuballast.benches drive kuio_drv_npbal`` writes one DC
+       deck with the driver and the kit's sg13g2_IOPadOut16mA and
+       sg13g2_IOPadOut30mA from the kit's I/O SPICE netlist. It gives the
+       current into PAD held at the opposite rail and 0.4 V from the driven
+       rail, for each cell, and the driver's ratio to each kit cell. It
+       then runs the toggle deck on each kit cell.
+   * - ``ballast``
+     - command
+     - the ballast check at the corner (section Ballast), with the least
+       and the greatest finger
+
+``python -m kuballast.benches write`` writes the two decks from the
+specification's rows and ``kuballast.spec``, and ``make spec`` fails when a
+committed deck differs from what it writes. The drive bench is a command,
+because signoff supplies kit cells from the standard-cell library alone and
+would drop the kit's I/O cells from a plain deck. The kit cells' toggle
+decks leave out every ``dantenna`` diode of the kit's I/O netlist (the
+clamp gate's and the pad's N+ diodes, under 1 % of cpad), because with them
+ngspice stops at the diodes' internal node. The bench prints this in its
+output, and its DC currents keep the diodes. The kit cells take c2p at core
+level, so their delays include their own level shifter and predriver, while
+the driver's start at its IOVDD-level gate inputs.
+
+The open PAD of the Z-state bench is kicked past a rail by the gate edge
+(to 3.47 V at tt with vddio at 3.3 V) and then discharges into IOVDD for far
+longer than the run, which makes the IOVDD current negative at ss. The
+row's figure is therefore the larger magnitude of the two IOVDD currents,
+which can only be stricter than the drawn current.
+
+Spec runner
+~~~~~~~~~~~
+
+``make spec`` (part of ``make check``) runs every bench that names the
+driver at every corner, one run folder and one ngspice thread a run, as
+many runs at once as the machine has cores:
+
+.. code-block:: sh
+
+   python -m kuballast.benches write --check
+   python -m kuballast.specrun kuio_drv_npbal --committed doc/cells/kuio_drv_npbal_figures.csv
+
+The runner gives each run what signoff would give it: the kit's model
+libraries at the corner's process, resistor and capacitor corners, its
+temperature, ``vdd`` and the corner's parameters, and the netlist that the
+driver's ``extracted`` entry names. It adds ``models/kuio_nwbal.lib``,
+which the own netlist needs and signoff never loads. A deck loses its
+title, comments and ``.end``, and its own ``.include`` files are read in. A
+command bench gets ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``
+and the ``SIGNOFF_CORNER`` variables with the runner's own files and
+values, so one bench serves both runners unchanged.
+
+The runner reads every ``name = number`` line of a run. It fails on a figure
+outside a row of the specification, on a figure of a row or of the bench's
+list that is missing or holds no number, on a measure that failed, on any
+ngspice error and on a command that exits with an error. A figure below
+zero meets a row's lone maximum only by its sign, so it fails too, as in
+signoff. The runner prints a table of every figure and writes
+``build/spec/values.csv``. With ``--committed`` it also fails when a figure
+differs by more than 1 % (or 0.001 in its unit near zero) from the
+committed copy that the datasheet reads. ``make views`` refreshes that
+copy.
+
+Second checks
+~~~~~~~~~~~~~
+
+signoff re-simulates none of these figures, so each kind is compared once
+with a hand calculation or a second simulation in the unit tests
+(``python -m kuballast.benchcheck`` runs them alone):
+
+- the toggle deck runs on a driver of two ideal switches, with R_up and
+  R_down unequal and in both orders, into cpad. A square wave of rate f
+  settles between V_hi = V (1 - e^-a) / (1 - e^-(a+b)) and
+  V_lo = V_hi e^-b, with a = 1 / (2 f R_up C) and b = 1 / (2 f R_down C).
+  The highest rate, both levels at that rate, the 10 to 90 % times
+  R C ln 9 and the delays R C ln 2 of each edge are compared with the
+  deck's figures. The same figures compared with the switches swapped, or
+  with the capacitance doubled, must miss.
+- the drive bench's sink current at tt, with PAD at vddio, is compared with
+  a DC sweep of PAD to vddio and with a transient point 190 ns after PAD
+  reaches vddio.
+- a search whose highest rate lies past 2000 MHz (1 Ohm switches) and one
+  that never reaches 90 % (100 kOhm) each fail with the deck's error.
+
 Planted faults
 --------------
 
-Two faults are planted in a copy of the project by signoff's faults check.
+Three faults are planted in a copy of the project by signoff's faults check.
 Each patch changes the generator. Each entry's build redraws the GDS and
 remakes the NWell LVS report and the own extraction, so that no netlist of
 the clean layout is left in the copy. A layout that the NWell LVS refuses
@@ -829,6 +951,25 @@ is left without an own netlist.
    * - The first P+ island is wired to its PMOS drain, which joins PAD to DRN0
      - ``tests/faults/pmos_island_to_drain.patch``
      - the NWell LVS, which extracts bridge 0 from PAD to PAD
+   * - PGATE and NGATE are swapped at the driver, in the generator's pins
+       and in the CDL alike
+     - ``tests/faults/swap_gates.patch``
+     - the logic stand-in, which finds PAD driven where Z is due
+
+The swapped driver still matches its patched CDL in the NWell LVS, and its
+data states still drive PAD, because 0,0 and 1,1 read the same either way.
+The Z input PGATE=1 NGATE=0 reaches the gate drivers as their illegal state,
+whose interlock then holds PAD at the rail that it last drove, with one
+output device on and never both. No crowbar current flows, so the Z-state
+IOVDD current with PAD open stays small (0.6 nA at tt, 2.6 nA at ss and
+0.5 nA at ff in a separate transient, not part of CI, run while the fault
+was written), and the row ``zstate_npbal`` cannot catch the fault. PAD held
+at the opposite rail draws the driver's full current instead (22.2 mA at
+tt), which the Z-state bench's PAD currents would show, but no row bounds
+them. The logic
+stand-in pulls PAD to each rail through 10 kOhm in every state and reads it
+as driven high (3.300 V pulled up, 3.278 V pulled down at tt) or low where
+Z is due, at every corner, so the fault's command is the logic stand-in.
 
 What signoff judges
 -------------------
@@ -844,9 +985,18 @@ stops at the same words. The driver's ``[[cell]]`` entry names the own
 netlist by ``extracted``, so that no check ever simulates Magic's netlist,
 in which each drain is joined to PAD through its well and no ballast is
 left. These items are ``tool:`` rows on the pending list, and the NWell LVS,
-the own extraction's comparison with Magic, the ballast check and the two
-stand-ins in ``make check`` stand in for them. signoff's faults check
-catches both planted faults.
+the own extraction's comparison with Magic, the ballast check, the two
+stand-ins and the spec runner in ``make check`` stand in for them.
+signoff's faults check catches all three planted faults.
+
+signoff also refuses the ``toggle_npbal`` and ``zstate_npbal`` decks before
+any run, with "the deck of bench toggle_npbal never uses {vdd}, which this
+row or its corners set (where the circuit has no such supply, say so in the
+row's reason)". The driver has no core supply, and the locked rows give no
+reason. With a {vdd} source added to a scratch copy of the deck, ``signoff
+sim`` stopped at "XRB0 has 3 nodes, and kuio_nwbal is not defined", as
+everywhere else on this driver. Both rows are ``tool:`` rows, and the spec
+runner judges them.
 
 The entry also gives signoff the ``bias`` (IOVDD at vddio), the ``levels``
 (PGATE and NGATE driven at vddio, PAD's swing within 10 % of each rail) and
@@ -860,5 +1010,5 @@ cell's vectors. It then fails the combinational arcs with "PGATE-PAD is
 combinational negative_unate, and by the function PAD rises as PGATE
 falls", though that agrees with the arc. This item is a ``tool:`` row too,
 and the arcs stand-in measures each paired edge in the sense that the arc
-states (Design review, section signoff's vector mode). The driver's benches
-are still to be built, and each open item has its row on the pending list.
+states (Design review, section signoff's vector mode). Each open item has
+its row on the pending list.

@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from kuballast import nwell_lvs, own_extract, padcap, standins
+from kuballast import nwell_lvs, own_extract, padcap, specrun, standins
 from kuballast.characterize import __main__ as characterize
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +54,16 @@ def test_stand_ins_and_hand_sum_read_the_extracted_entry(tmp_path, capsys):
         error = capsys.readouterr().err
         print(error)
         assert code == 1 and str(target) in error
+
+
+def test_spec_runner_reads_the_extracted_entry(tmp_path, capsys):
+    path, target = config(tmp_path)
+    with path.open("a") as handle:
+        handle.write(f'\n[[bench]]\nname = "ballast"\ncell = "{CELL}"\ncommand = "true"\n')
+    code = specrun.main([CELL, "--config", str(path), "--corner", "tt", "--work", str(tmp_path / "work")])
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert code == 1 and f"{target}: no such netlist" in output.out + output.err
 
 
 def test_nwell_lvs_and_every_tool_share_the_one_path(tmp_path):

@@ -6,7 +6,7 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
-The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. It has a three-state Liberty view at every corner and a Verilog model, both from ngspice runs on that own netlist, and two own checks stand in for signoff's logic and arcs checks, which cannot simulate its bridges. Its benches are still to come (Driver block kuio_drv_npbal).
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. It has a three-state Liberty view at every corner and a Verilog model, both from ngspice runs on that own netlist, and two own checks stand in for signoff's logic and arcs checks, which cannot simulate its bridges. Its toggle, Z-state and drive benches run at every corner on that own netlist through the project's spec runner, beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and its datasheet gives their figures (Driver block kuio_drv_npbal, section Benches).
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
@@ -66,6 +66,8 @@ Each input pin of the LEF views carries `ANTENNAMODEL OXIDE1` and the gate area 
 
 `make padcap` compares the driver's PAD capacitance in each corner's Liberty with a hand sum of its wiring and junctions over the own netlist (`python -m kuballast.padcap`), and fails outside 0.8 to 1.4 times the sum. `make standins` runs the two checks that stand in for signoff's logic and arcs checks on the driver's own netlist at every corner (`python -m kuballast.standins`): every legal state and move against the Liberty's function and three_state, and every Liberty arc, pin capacitance, leakage state and energy at one grid point against a re-simulation (Driver block kuio_drv_npbal, section Stand-ins for logic and arcs).
 
+`make spec` runs every bench of the NWell-ballasted drivers at every corner of the specification on their own netlists (`python -m kuballast.specrun kuio_drv_npbal`). The benches are those of `signoff/kuio.toml` that name the driver: the decks `benches/toggle_npbal.sp` and `benches/zstate_npbal.sp`, which `python -m kuballast.benches write` generates from the specification and `kuballast.spec`, the command bench `drive_npbal`, which writes its own decks with the kit's I/O netlist, and the ballast check. The runner supplies what signoff would (the kit's models at the corner, its temperature, vdd and parameters, and for a command bench signoff's `SIGNOFF_*` variables), and adds the bridge model that the own netlist needs. It prints a table of every figure, fails on a figure outside a row of the specification, on a missing or unreadable figure and on any ngspice error, and writes the figures to `build/spec/values.csv`. It also fails when they differ by more than 1 % from `doc/cells/kuio_drv_npbal_figures.csv`, the committed copy that the datasheet reads, which `make views` refreshes. signoff cannot simulate the driver's bridges, so this runner judges the rows `toggle_npbal`, `zstate_npbal` and `ballast_spread_npbal` for it (Driver block kuio_drv_npbal, section Benches). `python -m kuballast.benchcheck toggle` runs the toggle deck on two ideal switches and compares its figures with a hand calculation, and `python -m kuballast.benchcheck drive` compares one drive current with a DC sweep and a transient point. The unit tests run both.
+
 `make probe` simulates the driver's hand CDL, with the P+ island diodes measured in its GDS, beside the kit's sg13g2_IOPadOut16mA in ngspice (`python -m kuballast.blocks.probe`). It fails unless the driver's PAD current at tt is at least the kit cell's in both directions and its toggle rate into cpad at ss meets the specification's row `toggle_npbal` (Driver block kuio_drv_npbal, section Drive and toggle rate).
 
 Run the tests with:
@@ -74,7 +76,7 @@ Run the tests with:
 make check
 ```
 
-This rebuilds every cell and its views from source as `make` does, with the driver's NWell LVS and own extraction, runs the conductor check (`make electromigration`), the ballast check (`make ballast`), the PAD capacitance hand sum (`make padcap`) and the driver's stand-ins (`make standins`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
+This rebuilds every cell and its views from source as `make` does, with the driver's NWell LVS and own extraction, runs the conductor check (`make electromigration`), the ballast check (`make ballast`), the PAD capacitance hand sum (`make padcap`), the driver's stand-ins (`make standins`) and its benches (`make spec`), places and routes kuio_bank_core, times it at every corner (`make sta`), runs the driver probe (`make probe`), runs the unit tests with pytest (one line a test), runs the core block's testbench on its RTL and its routed netlist, and runs `signoff run signoff/kuio.toml` whole. It fails unless the last line of signoff is SIGNOFF PASS or SIGNOFF OPEN.
 
 CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/pending`.
 
@@ -82,9 +84,10 @@ CI runs `.ci/run`, which runs `make check` on a clean clone and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot floorplan table, the slot join cell and the driver's schematic probe), `electromigration.py` (the conductor check of the drivers' output path), `ballast.py` (the ballast check), `nwell_lvs.py` (the NWell LVS deck's generator and runner, and the own netlist writer), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
+| `kuballast/` | Python package: `kit.py` (paths and values read from the kit), `spec.py` (corners, supplies and limits), `rowcells/` (lclayout technology file, runner and GDS completion), `blocks/` (the driver generator, the slot floorplan table, the slot join cell and the driver's schematic probe), `electromigration.py` (the conductor check of the drivers' output path), `ballast.py` (the ballast check), `benches.py` (the drivers' bench decks and the drive bench), `specrun.py` (the spec runner of the NWell-ballasted drivers), `benchcheck.py` (second checks of the bench figures), `nwell_lvs.py` (the NWell LVS deck's generator and runner, and the own netlist writer), `characterize/` (ngspice decks, run pool and Liberty writer), `views/` (LEF and Verilog writers, Liberty reader), `datasheet.py`, `sta.py` and `sta.tcl` (OpenSTA of a routed block at each corner) |
 | `cells/` | hand-written CDL, one file a cell, the committed placements, and `cells.toml` with each cell's function and nearest kit cell |
 | `models/` | the NWell ballast bridge model `kuio_nwbal.lib` |
+| `benches/` | the drivers' bench decks, written by `python -m kuballast.benches write` |
 | `lvs/` | `kuio_ballast.lvs`, generated from the kit's LVS runset, and the bridge step `kuio_nwbal_step.lvs` that it includes |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `signoff/` | `kuio.limits.toml` (the locked specification copy), `kuio.toml` (the signoff configuration) and `pending` (the open items) |
