@@ -834,9 +834,9 @@ project's spec runner runs them here.
        PAD's swing, its 10 to 90 % rise and fall times and the delays from
        the gate edges to PAD at half of vddio. A geometric bisection of 10
        steps between 10 and 2000 MHz then finds the highest rate at which
-       PAD reaches 90 % of vddio and falls to 10 % in each of periods 3 to
-       6 of a 7-period run (row ``toggle_npbal``). A search that never
-       passes, or never fails, prints an error.
+       PAD swings by 90 % of vddio, its lowest peak less its highest trough
+       over periods 3 to 6 of a 7-period run (row ``toggle_npbal``). A
+       search that never passes, or never fails, prints an error.
    * - ``zstate_npbal``
      - deck
      - Four instances start driven and move into Z at 10 ns, PGATE up from
@@ -920,9 +920,10 @@ with a hand calculation or a second simulation in the unit tests
   R_down unequal and in both orders, into cpad. A square wave of rate f
   settles between V_hi = V (1 - e^-a) / (1 - e^-(a+b)) and
   V_lo = V_hi e^-b, with a = 1 / (2 f R_up C) and b = 1 / (2 f R_down C).
-  The highest rate, both levels at that rate, the 10 to 90 % times
-  R C ln 9 and the delays R C ln 2 of each edge are compared with the
-  deck's figures. The same figures compared with the switches swapped, or
+  With equal switches the swing is V tanh(1 / (4 f R C)), so 90 % holds up
+  to f = 1 / (4 R C artanh 0.9). The highest rate, the swing and both
+  levels at that rate, the 10 to 90 % times R C ln 9 and the delays
+  R C ln 2 of each edge are compared with the deck's figures. The same figures compared with the switches swapped, or
   with the capacitance doubled, must miss.
 - the drive bench's sink current at tt, with PAD at vddio, is compared with
   a DC sweep of PAD to vddio and with a transient point 190 ns after PAD

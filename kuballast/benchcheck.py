@@ -53,7 +53,7 @@ def hand_levels(hertz: float, r_up: float, r_down: float, farad: float, volts: f
 
 def hand_passes(hertz: float, r_up: float, r_down: float, farad: float, volts: float, swing: float) -> bool:
     high, low = hand_levels(hertz, r_up, r_down, farad, volts)
-    return high >= swing * volts and low <= (1 - swing) * volts
+    return high - low >= swing * volts
 
 
 def hand_rate(r_up: float, r_down: float, farad: float, volts: float,
@@ -77,7 +77,7 @@ def hand_rate(r_up: float, r_down: float, farad: float, volts: float,
 
 def hand_equal_rate(resistance: float, farad: float, swing: float = spec.TOGGLE_SWING_FRACTION) -> float:
     """With equal switches the swing is V tanh(1 / (4 f R C)), so 90 % holds up to 1 / (4 R C artanh 0.9)."""
-    return 1 / (4 * resistance * farad * math.atanh(2 * swing - 1))
+    return 1 / (4 * resistance * farad * math.atanh(swing))
 
 
 @dataclass(frozen=True)
@@ -88,9 +88,9 @@ class Edges:
     delay_fall_ns: float
 
 
-def hand_edges(r_up: float, r_down: float, farad: float, swing: float = spec.TOGGLE_SWING_FRACTION) -> Edges:
+def hand_edges(r_up: float, r_down: float, farad: float) -> Edges:
     """10 to 90 % times and 50 % delays of a full swing through each switch, from the switch's flip."""
-    spread = math.log(swing / (1 - swing))
+    spread = math.log((1 - benches.EDGE_LOW) / (1 - benches.EDGE_HIGH))
     return Edges(r_up * farad * spread * 1e9, r_down * farad * spread * 1e9,
                  r_up * farad * math.log(2) * 1e9, r_down * farad * math.log(2) * 1e9)
 
@@ -141,7 +141,8 @@ def compare_toggle(figures: dict[str, float], r_up: float, r_down: float, farad:
     # the search stops below the true rate by at most its bracket, so hold it to that and the share
     checks = [Comparison("max_toggle_mhz", found / 1e6, rate / 1e6, RATE_SHARE + SEARCH_RESOLUTION)]
     high, low = hand_levels(found, r_up, r_down, farad, volts)
-    checks += [Comparison("max_high_pct", figures["max_high_pct"], high / volts * 100, 0, LEVEL_POINTS),
+    checks += [Comparison("max_swing_pct", figures["max_swing_pct"], (high - low) / volts * 100, 0, LEVEL_POINTS),
+               Comparison("max_high_pct", figures["max_high_pct"], high / volts * 100, 0, LEVEL_POINTS),
                Comparison("max_low_pct", figures["max_low_pct"], low / volts * 100, 0, LEVEL_POINTS)]
     edges = hand_edges(r_up, r_down, farad)
     checks += [Comparison(name, figures[name], getattr(edges, name), EDGE_SHARE)

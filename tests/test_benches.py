@@ -164,7 +164,7 @@ def test_switch_toggle_matches_hand_calculation(switch_runs, order):
     checks = benchcheck.compare_toggle(switch_runs[order], *order, TT.cpad, TT.vddio)
     for check in checks:
         print(check.line())
-    assert len(checks) == 7 and all(check.passes for check in checks)
+    assert len(checks) == 8 and all(check.passes for check in checks)
 
 
 def test_swapped_switches_miss_the_hand_calculation(switch_runs):
