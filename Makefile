@@ -79,6 +79,7 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/spec/values.csv $(DRIVER_FIGURES)
+	$(PY) -m kuballast.datasheet $(BLOCKS) --waves 'build/spec/toggle_{variant}/{corner}/toggle_best.txt'
 	$(MAKE) --no-print-directory datasheets
 
 # place and route the core block with the committed row-cell views and the GDS just built
@@ -138,7 +139,7 @@ tb_routed:
 	$(call timed,routed netlist testbench,tb/run_bank_core.sh build/tb/routed $(BANK_CORE_RESULTS)/6_final.v)
 
 datasheets: $(VENV)/installed
-	$(PY) -m kuballast.datasheet $(ROW_CELLS)
+	$(PY) -m kuballast.datasheet $(ROW_CELLS) $(BLOCKS)
 
 test: $(VENV)/installed
 	$(call timed,unit tests,$(PY) -m pytest -v)

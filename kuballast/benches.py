@@ -55,6 +55,9 @@ DANTENNA_NOTE = ("the kit cells' toggle decks drop every dantenna diode of the k
 TOGGLE_FIGURES = ("ref_mhz", "swing_pct", "high_pct", "low_pct", "rise_ns", "fall_ns", "delay_rise_ns",
                   "delay_fall_ns", "max_toggle_mhz", "max_swing_pct", "max_high_pct", "max_low_pct")
 
+# the toggle deck writes PAD at the highest passing rate to this file in its run folder
+TOGGLE_WAVE = "toggle_best.txt"
+
 # PAD's edge times run between these shares of vddio
 EDGE_LOW, EDGE_HIGH = 0.1, 0.9
 DRIVE_POINTS = ("sink_ma", "source_ma", "sink_offset_ma", "source_offset_ma")
@@ -151,7 +154,7 @@ def _transient(lines: list[str], indent: str) -> None:
 
 def toggle_control(reference_hz: float, edge_s: float, swing: float = spec.TOGGLE_SWING_FRACTION, inverting: bool = True,
                    lowest: float = LOWEST_HZ, highest: float = HIGHEST_HZ, steps: int = SEARCH_STEPS,
-                   wave: str = "toggle_best.txt") -> list[str]:
+                   wave: str = TOGGLE_WAVE) -> list[str]:
     """The control block: figures at the reference rate, then a bisection for the highest rate."""
     if not 0 < swing < 1:
         raise BenchError(f"a swing of {swing:g} of vddio is not between 0 and 1")

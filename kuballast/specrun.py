@@ -319,6 +319,7 @@ def table(verdicts: list[Verdict]) -> list[str]:
 def write_values(verdicts: list[Verdict], path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
+        handle.write(f"# Written by {COMMAND}; make views copies it beside the datasheets.\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["bench", "corner", "figure", "value"])
         for verdict in verdicts:
@@ -330,13 +331,19 @@ def read_values(path: Path) -> dict[tuple[str, str, str], float]:
     """Figures of a values file by bench, corner and figure; a garbled file fails."""
     try:
         with Path(path).open(newline="") as handle:
-            rows = list(csv.reader(handle))
+            lines = handle.read().splitlines()
     except OSError as error:
         raise RunnerError(f"{path}: cannot read ({error.strerror})") from None
+
+    # skip the comment lines at the top, which say what wrote the file
+    skipped = 0
+    while skipped < len(lines) and lines[skipped].startswith("#"):
+        skipped += 1
+    rows = list(csv.reader(lines[skipped:]))
     if not rows or rows[0] != ["bench", "corner", "figure", "value"]:
         raise RunnerError(f"{path}: not a values file of {COMMAND}")
     found = {}
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in enumerate(rows[1:], skipped + 2):
         if len(row) != 4:
             raise RunnerError(f"{path}:{number}: expected 4 fields, found {len(row)}")
         try:

@@ -161,7 +161,16 @@ def test_compare_committed_finds_a_figure_on_one_side():
                      "b.old at tt is in the committed file but was not measured"]
 
 
+def test_values_file_keeps_its_comment_and_reads_back(tmp_path):
+    path = tmp_path / "values.csv"
+    verdict = specrun.Verdict("toggle_npbal", "tt", "max_toggle_mhz", (169.5,), row(minimum=50), "")
+    specrun.write_values([verdict], path)
+    assert path.read_text().startswith("# Written by python -m kuballast.specrun")
+    assert specrun.read_values(path) == {("toggle_npbal", "tt", "max_toggle_mhz"): 169.5}
+
+
 @pytest.mark.parametrize("text, message", [("bench,corner,figure\n", "not a values file"),
+                                           ("# only a comment\n", "not a values file"),
                                            ("bench,corner,figure,value\nb,tt,f\n", "expected 4 fields"),
                                            ("bench,corner,figure,value\nb,tt,f,fast\n", "not a number")])
 def test_garbled_values_file_fails(tmp_path, text, message):

@@ -44,7 +44,7 @@ This creates the virtual environment `.venv` with the pinned packages of `pyproj
 5. `python -m kuballast.characterize` simulates every arc, input state and grid point of the row cells and of the driver in ngspice, one run folder and one ngspice process a worker, as many workers as cores, and writes one Liberty file for each corner of the specification (`build/lib/kuio_tt.lib`, `kuio_ss.lib` and `kuio_ff.lib`). It takes the driver's netlist from its `extracted` entry (Driver block kuio_drv_npbal, section Timing views).
 6. `python -m kuballast.views.verilog` writes the Verilog models into `build/verilog/`, with path delays from the typical Liberty file.
 
-The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones and regenerates the datasheets from the committed Liberty files (`make datasheets` does the last step alone).
+The committed views live in `lef/`, `lib/` and `verilog/`. signoff compares each one with the view just built. `make views` copies fresh views over the committed ones, runs the driver's benches (`make spec`'s runner) and copies their figures to `doc/cells/kuio_drv_npbal_figures.csv`, and regenerates the datasheets from the committed files and the driver's toggle plot from the run's waveforms (`make datasheets` regenerates the pages alone).
 
 lclayout routes each row cell from the placement committed beside its CDL (`cells/CELL.placement.json`). After you change a CDL, run `make placements CELLS=CELL` (or `make placements` for every row cell) and commit the placement with the CDL. The command ranks lclayout's narrowest placements by the gates that line up, then by the diffusion area on output nets, and keeps the first of them that lclayout can route. `make` refuses a placement that no longer fits its CDL and names that command. It also refuses, before lclayout runs, a transistor that lclayout would draw at another size: one narrower than the kit's least Activ width, wider than one finger in the row, or with a gate length other than the kit's least GatPoly width.
 
