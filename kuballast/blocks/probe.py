@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kuballast import kit, spec
+from kuballast.benches import strip_dantenna
 from kuballast.characterize import decks, grid, ngspice
 from kuballast.views import lef
 
@@ -48,12 +49,7 @@ PERIODS = 6
 SETTLING_PERIODS = 2
 STEPS_PER_PERIOD = 200
 
-# Drop every dantenna diode from the kit's cell in the toggle bench: the NMOS
-# clamp's gate antenna diode and the two N+ pad diodes of sg13g2_DCNDiode.
-# With them ngspice stops with 'Timestep too small' at the diodes' internal
-# node or crawls on without end. The pad diodes' junctions hold under 0.07 pF
-# at 0 V, under 1 % of cpad.
-DANTENNA = re.compile(r"^X\S*\s+\S+\s+\S+\s+dantenna\b.*\n?", re.IGNORECASE | re.MULTILINE)
+# the kit cell's toggle bench drops its dantenna diodes as the drive bench does
 DANTENNA_NOTE = "without its dantenna diodes, the clamp gate's and the pad's N+ ones, under 1 % of cpad"
 
 NODE = re.compile(r"[\w<>\[\]!#.:/-]+")
@@ -210,13 +206,6 @@ def convert_file(cdl: Path, target: Path, known: dict[str, int] | None = None) -
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     return cell
-
-
-def strip_dantenna(text: str) -> tuple[str, int]:
-    kept, dropped = DANTENNA.subn("", text)
-    title = ("* sg13g2_io without its dantenna diodes\n"
-             "* Every dantenna instance is dropped, because with them ngspice does not finish a transient.\n")
-    return title + kept, dropped
 
 
 # P+ island diodes
