@@ -250,3 +250,41 @@ def test_driver_current_against_a_second_simulation(tmp_path, at_root):
 def test_second_simulation_catches_a_factor_of_two():
     currents = benchcheck.Currents(26.0, 13.0, 26.0)
     assert [check.passes for check in benchcheck.compare_drive(currents)] == [False, True]
+
+
+# zstate deck on drivers whose IOVDD current follows the open PAD's history
+
+ZSTATE_CELL = """* kuio_drv_npbal whose IOVDD current depends on where PAD was left, for the zstate deck's test
+.subckt kuio_drv_npbal PAD PGATE NGATE IOVDD IOVSS
+sup IOVDD PAD IOVDD PGATE pull_up
+sdown PAD IOVSS NGATE IOVSS pull_down
+.model pull_up sw vt={{vddio / 2}} vh=0 ron=100 roff=1e12
+.model pull_down sw vt={{vddio / 2}} vh=0 ron=100 roff=1e12
+chold PAD IOVSS 1n
+{leak}
+.ends kuio_drv_npbal
+"""
+
+
+@pytest.mark.parametrize("leak, high_ua, low_ua", [
+    # draws vddio over 1 MOhm once PAD was left low, nothing once it was left high
+    ("rleak IOVDD PAD 1meg", 0.0, 3.3),
+    # draws 1 uA per volt of PAD, so once PAD was left high
+    ("gleak IOVDD IOVSS PAD IOVSS 1u", 3.3, 0.0),
+    # gives 1 uA per volt of PAD back into IOVDD, which the row's figure takes by magnitude
+    ("gleak IOVSS IOVDD PAD IOVSS 1u", -3.3, 0.0),
+])
+def test_zstate_takes_the_larger_magnitude(tmp_path, capsys, at_root, leak, high_ua, low_ua):
+    netlist = tmp_path / "history.spice"
+    netlist.write_text(ZSTATE_CELL.format(leak=leak))
+    code = specrun.main([DRIVER, "--config", str(ROOT / "signoff" / "kuio.toml"), "--limits", str(LIMITS),
+                         "--corner", "tt", "--bench", "zstate_npbal", "--netlist", f"{DRIVER}={netlist}",
+                         "--work", str(tmp_path / "work"), "--jobs", "1"])
+    print(capsys.readouterr().out)
+    values = specrun.read_values(tmp_path / "work" / "values.csv")
+    found = {name: values[("zstate_npbal", "tt", name)]
+             for name in ("iovdd_ua", "iovdd_from_high_ua", "iovdd_from_low_ua")}
+    assert code == 0
+    assert found["iovdd_from_high_ua"] == pytest.approx(high_ua, abs=0.01)
+    assert found["iovdd_from_low_ua"] == pytest.approx(low_ua, abs=0.01)
+    assert found["iovdd_ua"] == pytest.approx(max(abs(high_ua), abs(low_ua)), abs=0.01)
