@@ -288,3 +288,10 @@ def test_zstate_takes_the_larger_magnitude(tmp_path, capsys, at_root, leak, high
     assert found["iovdd_from_high_ua"] == pytest.approx(high_ua, abs=0.01)
     assert found["iovdd_from_low_ua"] == pytest.approx(low_ua, abs=0.01)
     assert found["iovdd_ua"] == pytest.approx(max(abs(high_ua), abs(low_ua)), abs=0.01)
+
+
+def test_drive_command_outside_a_bench_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert benches.main(["drive", DRIVER]) == 1
+    assert "$SIGNOFF_HEADER is not set" in capsys.readouterr().err
