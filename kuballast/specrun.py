@@ -97,10 +97,14 @@ def header(corner: spec.Corner, kit_name: str = kit.DEFAULT_KIT) -> str:
     if not kit.BRIDGE_MODEL.is_file():
         raise RunnerError(f"{kit.BRIDGE_MODEL} does not exist")
     lines += [f".include {folder / BONDPAD_LIBRARY}", ".option seed=1", f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g}", f".param vddio={corner.vddio:g}", f".param cpad={corner.cpad:g}",
-              f".param rsh_nwell={corner.rsh_nwell:g}",
-              "* the NWell bridge, which signoff never simulates", f".include {kit.BRIDGE_MODEL}"]
+              *parameters(corner), "* the NWell bridge, which signoff never simulates",
+              f".include {kit.BRIDGE_MODEL}"]
     return "\n".join(lines) + "\n"
+
+
+def parameters(corner: spec.Corner) -> list[str]:
+    return [f".param vdd={corner.vdd:g}", f".param vddio={corner.vddio:g}", f".param cpad={corner.cpad:g}",
+            f".param rsh_nwell={corner.rsh_nwell:g}"]
 
 
 def spiceinit(kit_name: str = kit.DEFAULT_KIT) -> str:
@@ -221,8 +225,9 @@ def run_job(job: Job, root: Path, kit_name: str = kit.DEFAULT_KIT) -> Outcome:
             if shutil.which("ngspice") is None:
                 raise RunnerError("ngspice not found on PATH")
             title = f"* {job.bench.name} at {job.corner.name} ({job.bench.deck}, {COMMAND})"
+            # give the corner's parameters again after the body, so that they win over a deck's defaults
             deck = "\n".join([title, head.rstrip("\n"), f".include {netlist.resolve()}",
-                              *deck_body(root / job.bench.deck), ".end"]) + "\n"
+                              *deck_body(root / job.bench.deck), *parameters(job.corner), ".end"]) + "\n"
             (job.folder / "deck.sp").write_text(deck)
             (job.folder / ".spiceinit").write_text(init)
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=job.folder, capture_output=True, text=True,

@@ -215,6 +215,17 @@ def test_deck_figure_against_row(tmp_path, capsys, value, code):
     assert "printed no iovdd_from_high_ua" in text
 
 
+def test_corner_parameters_win_over_deck_defaults(tmp_path, capsys):
+    deck = tmp_path / "defaults.sp"
+    deck.write_text("* deck with its own default\n.param vddio=1\nxdut pad a a io 0 kuio_drv_npbal\n"
+                    "vio io 0 {vddio}\nva a 0 0\n.control\nop\nlet iovdd_ua = v(io)\n"
+                    "echo \"iovdd_ua = $&iovdd_ua\"\n.endc\n.end\n")
+    config = write_setup(tmp_path, f'[[bench]]\nname = "zstate_npbal"\ncell = "{DRIVER}"\ndeck = "{deck}"\n')
+    run_main(tmp_path, config, capsys)
+    text = (tmp_path / "work" / "zstate_npbal" / "tt" / "run.log").read_text()
+    assert "iovdd_ua = 3.3" in text
+
+
 def test_ngspice_error_fails_the_run(tmp_path, capsys):
     deck = tmp_path / "bad.sp"
     deck.write_text("* bad deck\nxdut pad a a io 0 kuio_drv_npbal\nvio io 0 {vddio}\n"
