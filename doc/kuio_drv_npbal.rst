@@ -893,7 +893,9 @@ libraries at the corner's process, resistor and capacitor corners, its
 temperature, ``vdd`` and the corner's parameters, and the netlist that the
 driver's ``extracted`` entry names. It adds ``models/kuio_nwbal.lib``,
 which the own netlist needs and signoff never loads. A deck loses its
-title, comments and ``.end``, and its own ``.include`` files are read in. A
+title, comments and ``.end``, and its own ``.include`` files are read in.
+The corner's parameters follow the deck's body once more, as in signoff, so
+that they win over a deck's own defaults. A
 command bench gets ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``
 and the ``SIGNOFF_CORNER`` variables with the runner's own files and
 values, so one bench serves both runners unchanged.
