@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -182,8 +181,8 @@ class Currents:
     transient_ma: float
 
 
-def drive_methods(cell: str, netlist: Path, corner: spec.Corner, work: Path) -> Currents:
-    """The sink current with PAD at vddio: the drive deck's operating point, a DC sweep and a transient point."""
+def drive_setup(cell: str, netlist: Path, corner: spec.Corner, work: Path):
+    """The runner's header and start-up file in work, and the drive deck's targets at a corner."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(specrun.spiceinit())
@@ -194,31 +193,37 @@ def drive_methods(cell: str, netlist: Path, corner: spec.Corner, work: Path) -> 
     ours = benches.driver_target(cell, decks.subckt_ports(env.netlist, cell))
     kits = [(prefix, benches.kit_target(name, decks.subckt_ports(io_netlist, name)))
             for prefix, name in benches.KIT_CELLS]
-    previous = os.environ.get("SPICE_USERINIT_DIR")
-    os.environ["SPICE_USERINIT_DIR"] = str(work.resolve())
-    try:
-        deck, names = benches.drive_deck(ours, kits, env, io_netlist)
-        op = benches.run_ngspice(deck, work, "drive", names)["sink_ma"]
+    return env, ours, kits, io_netlist
 
-        # sweep PAD from 0 V to vddio, and hold it at vddio through a transient from 0 V
-        lines = [f"* {cell} sinking, swept and in a transient at {corner.name}", f".include {header}",
-                 f".include {env.netlist}",
-                 "x0 " + " ".join({"PAD": "pad", "PGATE": "one", "NGATE": "one", "IOVDD": "one",
-                                   "IOVSS": "0"}[port] for port in ours.ports) + f" {cell}",
-                 "vone one 0 {vddio}", "vpad pad 0 pwl(0 0 10n {vddio})", ".control",
-                 "let sweep_ma = 0", "let sweep_end = 0", "let transient_ma = 0",
-                 f"dc vpad 0 {corner.vddio:g} {corner.vddio / 100:g}", "let sweep_ma = -i(vpad)[length(i(vpad)) - 1] * 1e3",
-                 "let sweep_end = v(pad)[length(v(pad)) - 1]",
-                 "tran 0.1n 200n", "meas tran transient_a find i(vpad) at=200n",
-                 "let transient_ma = -transient_a * 1e3",
-                 'echo "sweep_ma = $&sweep_ma"', 'echo "sweep_end_v = $&sweep_end"',
-                 'echo "transient_ma = $&transient_ma"', ".endc", ".end", ""]
-        found = benches.run_ngspice("\n".join(lines), work, "second", ("sweep_ma", "sweep_end_v", "transient_ma"))
-    finally:
-        if previous is None:
-            os.environ.pop("SPICE_USERINIT_DIR", None)
-        else:
-            os.environ["SPICE_USERINIT_DIR"] = previous
+
+def drive_figures(cell: str, netlist: Path, corner: spec.Corner, work: Path) -> dict[str, float]:
+    """The drive deck's DC currents of a driver netlist and the kit's cells at a corner."""
+    env, ours, kits, io_netlist = drive_setup(cell, netlist, corner, work)
+    deck, names = benches.drive_deck(ours, kits, env, io_netlist)
+    return benches.run_ngspice(deck, env.folder, "drive", names, env.folder)
+
+
+def drive_methods(cell: str, netlist: Path, corner: spec.Corner, work: Path) -> Currents:
+    """The sink current with PAD at vddio: the drive deck's operating point, a DC sweep and a transient point."""
+    op = drive_figures(cell, netlist, corner, work)["sink_ma"]
+    env, ours, _, _ = drive_setup(cell, netlist, corner, work)
+
+    # sweep PAD from 0 V to vddio, and hold it at vddio through a transient from 0 V
+    lines = [f"* {cell} sinking, swept and in a transient at {corner.name}", f".include {env.header}",
+             f".include {env.netlist}",
+             "x0 " + " ".join({"PAD": "pad", "PGATE": "one", "NGATE": "one", "IOVDD": "one",
+                               "IOVSS": "0"}[port] for port in ours.ports) + f" {cell}",
+             "vone one 0 {vddio}", "vpad pad 0 pwl(0 0 10n {vddio})", ".control",
+             "let sweep_ma = 0", "let sweep_end = 0", "let transient_ma = 0",
+             f"dc vpad 0 {corner.vddio:g} {corner.vddio / 100:g}",
+             "let sweep_ma = -i(vpad)[length(i(vpad)) - 1] * 1e3",
+             "let sweep_end = v(pad)[length(v(pad)) - 1]",
+             "tran 0.1n 200n", "meas tran transient_a find i(vpad) at=200n",
+             "let transient_ma = -transient_a * 1e3",
+             'echo "sweep_ma = $&sweep_ma"', 'echo "sweep_end_v = $&sweep_end"',
+             'echo "transient_ma = $&transient_ma"', ".endc", ".end", ""]
+    found = benches.run_ngspice("\n".join(lines), env.folder, "second", ("sweep_ma", "sweep_end_v", "transient_ma"),
+                                env.folder)
     if abs(found["sweep_end_v"] - corner.vddio) > 1e-6:
         raise CheckError(f"the sweep ended at {found['sweep_end_v']:g} V, not at vddio {corner.vddio:g} V")
     return Currents(op, found["sweep_ma"], found["transient_ma"])

@@ -520,12 +520,14 @@ def printed_figures(text: str, names, where: str) -> dict[str, float]:
     return found
 
 
-def run_ngspice(deck: str, folder: Path, name: str, names) -> dict[str, float]:
-    """Run one deck in the folder with the start-up file that the caller's environment names."""
+def run_ngspice(deck: str, folder: Path, name: str, names, init_dir: Path | None = None) -> dict[str, float]:
+    """Run one deck in the folder, with the start-up file of init_dir or of the caller's environment."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    if init_dir is not None:
+        env["SPICE_USERINIT_DIR"] = str(Path(init_dir).resolve())
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=env)
     text = result.stdout + result.stderr
     log = folder / f"{name}.log"
     log.write_text(text)

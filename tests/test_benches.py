@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from kuballast import benchcheck, benches, kit, nwell_lvs, spec, specrun
-from kuballast.characterize import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kuio.limits.toml"
@@ -191,34 +190,12 @@ def test_search_without_a_bracket_fails(tmp_path, at_root, ohms, message):
 
 # drive currents
 
-def drive_figures(tmp_path, netlist: Path) -> dict[str, float]:
-    """The drive deck's DC currents at tt, with the given netlist as the driver."""
-    (tmp_path / ".spiceinit").write_text(specrun.spiceinit())
-    header = tmp_path / "header.spice"
-    header.write_text(specrun.header(TT))
-    env = benches.Environment("tt", header, netlist, tmp_path, TT.vdd, TT.vddio)
-    io_netlist = kit.kit_dir() / benches.KIT_IO_NETLIST
-    ours = benches.driver_target(DRIVER, decks.subckt_ports(netlist, DRIVER))
-    kits = [(prefix, benches.kit_target(name, decks.subckt_ports(io_netlist, name)))
-            for prefix, name in benches.KIT_CELLS]
-    deck, names = benches.drive_deck(ours, kits, env, io_netlist)
-    old = os.environ.get("SPICE_USERINIT_DIR")
-    os.environ["SPICE_USERINIT_DIR"] = str(tmp_path)
-    try:
-        return benches.run_ngspice(deck, tmp_path, "drive", names)
-    finally:
-        if old is None:
-            os.environ.pop("SPICE_USERINIT_DIR")
-        else:
-            os.environ["SPICE_USERINIT_DIR"] = old
-
-
 @pytest.fixture(scope="module")
 def switch_drive(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drive")
     netlist = folder / "switches.spice"
     netlist.write_text(benchcheck.switch_netlist(DRIVER, benches.DRIVER_PORTS, 100.0, 200.0))
-    return drive_figures(folder, netlist)
+    return benchcheck.drive_figures(DRIVER, netlist, TT, folder)
 
 
 @pytest.mark.parametrize("figure", ["kit16_sink_ma", "kit16_source_ma"])
