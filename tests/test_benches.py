@@ -272,3 +272,36 @@ def test_drive_command_outside_a_bench_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert benches.main(["drive", DRIVER]) == 1
     assert "$SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+# the toggle deck's worst level over the checked periods
+
+DRIFTING_CELL = """* kuio_drv_npbal whose pull-up and pull-down rails drift through the run, for the toggle deck's test
+.subckt kuio_drv_npbal PAD PGATE NGATE IOVDD IOVSS
+sup top PAD IOVDD PGATE pull_up
+sdown PAD bottom NGATE IOVSS pull_down
+vtop top IOVSS pwl(0 {top[0]} 140n {top[1]})
+vbottom bottom IOVSS pwl(0 {bottom[0]} 140n {bottom[1]})
+.model pull_up sw vt={{vddio / 2}} vh=0 ron=10 roff=1e12
+.model pull_down sw vt={{vddio / 2}} vh=0 ron=10 roff=1e12
+.ends kuio_drv_npbal
+"""
+
+
+@pytest.mark.parametrize("top, bottom", [((3.3, 3.05), (0.0, 0.02)), ((3.05, 3.3), (0.02, 0.0))])
+def test_toggle_levels_are_the_worst_of_the_checked_periods(tmp_path, at_root, top, bottom):
+    # the peaks fall or rise through the run, so the worst one is the last or the first checked period's
+    netlist = tmp_path / "drifting.spice"
+    netlist.write_text(DRIFTING_CELL.format(top=top, bottom=bottom))
+    bench = next(bench for bench in specrun.read_benches(ROOT / "signoff" / "kuio.toml")
+                 if bench.name == "toggle_npbal")
+    outcome = specrun.run_job(specrun.Job(bench, DRIVER, TT, netlist, tmp_path / "toggle"), ROOT)
+    assert outcome.problems == [], outcome.problems
+
+    # the reference run measures a peak, then a trough, for each of the four checked periods
+    levels = [float(line.split()[2]) for line in outcome.log.read_text().splitlines()
+              if line.startswith("level ")][:8]
+    peaks, troughs = levels[0::2], levels[1::2]
+    assert max(peaks) - min(peaks) > 0.1 and max(troughs) - min(troughs) > 0.005
+    assert outcome.values["high_pct"][0] == pytest.approx(min(peaks) / TT.vddio * 100, abs=1e-3)
+    assert outcome.values["low_pct"][0] == pytest.approx(max(troughs) / TT.vddio * 100, abs=1e-3)

@@ -142,6 +142,12 @@ def test_deck_body_reads_includes_and_refuses_lib(tmp_path):
     deck.write_text("no title\n")
     with pytest.raises(specrun.RunnerError, match="title line"):
         specrun.deck_body(deck)
+    deck.write_text("* title\n.include deck.sp\n")
+    with pytest.raises(specrun.RunnerError, match="includes itself"):
+        specrun.deck_body(deck)
+    deck.write_text("* title\n.include nosuch.inc\n")
+    with pytest.raises(specrun.RunnerError, match="names no file"):
+        specrun.deck_body(deck)
 
 
 # committed figures
