@@ -204,12 +204,14 @@ Rated current
 
 The driver is rated for the DC current of the kit cell that it replaces:
 16 mA, the ``drive_current`` of the kit's sg13g2_IOPadOut16mA, which
-``kuballast.kit`` reads from the kit's typical sg13g2_io Liberty file. A
-user can hang a static load of that current on PAD. The generator sizes
-every conductor of the output path from it, at the densities of the kit's
-technology LEF (1 mA per um of Metal1, 2 mA per um of Metal2, 0.4 mA per
-Via1 and Via2) and the SG13G2 Process Specification's 0.3 mA per contact
-(section Maximum Current Densities):
+``kuballast.kit`` reads from the kit's typical sg13g2_io Liberty file.
+This rates the conductors, not the drive. At ss the driver sources
+13.10 mA with PAD at 0 V (datasheet, drive tables), so a static load of
+16 mA can pull PAD out of its logic level. The generator sizes every
+conductor of the output path from the rated current, at the densities of
+the kit's technology LEF (1 mA per um of Metal1, 2 mA per um of Metal2,
+0.4 mA per Via1 and Via2) and the SG13G2 Process Specification's 0.3 mA
+per contact (section Maximum Current Densities):
 
 - PAD from the pad bar to the islands carries the whole current, so the
   four island lines are 2 um wide each, 8 um in all;

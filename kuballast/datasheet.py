@@ -977,10 +977,11 @@ def driver_page(block: cells.BlockSpec, directions: dict[str, str], fingers: Fin
     lines += list_table(["Corner", "Process", "vdd (V)", f"{level} (V)", "Temperature (°C)", "cpad (pF)",
                          "rsh_nwell (Ohm per square)"], rows, [12, 12, 12, 12, 16, 12, 24])
     others = [f"{cell} for {setting(ratings[cell])} mA" for cell in kit_names if cell != kit_name]
-    lines += paragraph(f"The driver is rated for a static load of {setting(ratings[kit_name])} mA on {output}, "
-                       f"the drive_current of {kit_name} in the kit's typical I/O Liberty file. Every conductor "
-                       f"of its output path is sized for that current (Driver block {name}, section Rated "
-                       f"current). The same file rates {join(others)}.")
+    lines += paragraph(f"Every conductor of the output path is sized for a DC current of "
+                       f"{setting(ratings[kit_name])} mA, the drive_current of {kit_name} in the kit's typical I/O "
+                       f"Liberty file (Driver block {name}, section Rated current). This is a current-density "
+                       f"rating. The drive currents are in the tables below. The same file rates "
+                       f"{join(others)}.")
 
     # compare drive and toggling with the kit cells
     lines += heading("Drive and toggling beside the kit cells", "-")

@@ -172,10 +172,11 @@ figure of the driver depends on that assumption.
      - 10
      - 700
 
-The driver is rated for a static load of 16 mA on PAD, the drive_current of
-sg13g2_IOPadOut16mA in the kit's typical I/O Liberty file. Every conductor
-of its output path is sized for that current (Driver block kuio_drv_npbal,
-section Rated current). The same file rates sg13g2_IOPadOut30mA for 30 mA.
+Every conductor of the output path is sized for a DC current of 16 mA, the
+drive_current of sg13g2_IOPadOut16mA in the kit's typical I/O Liberty file
+(Driver block kuio_drv_npbal, section Rated current). This is a
+current-density rating. The drive currents are in the tables below. The same
+file rates sg13g2_IOPadOut30mA for 30 mA.
 
 Drive and toggling beside the kit cells
 ---------------------------------------

@@ -6,7 +6,7 @@ Two row cells exist now, kuio_pre_nand2 and kuio_pre_nor2, and the bank's core l
 
 Each cell has a LEF view, a Liberty view at the tt, ss and ff corners of the specification, a Verilog model and a one-page datasheet in `doc/cells/`. The Liberty tables come from the project's own ngspice runs on the netlist that `signoff extract` writes from the layout.
 
-The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. It is rated for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, and its generator sizes every conductor of the output path from that current. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. It has a three-state Liberty view at every corner and a Verilog model, both from ngspice runs on that own netlist, and two own checks stand in for signoff's logic and arcs checks, which cannot simulate its bridges. Its toggle, Z-state and drive benches run at every corner on that own netlist through the project's spec runner, beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and its datasheet gives their figures (Driver block kuio_drv_npbal, section Benches).
+The central pad driver kuio_drv_npbal is drawn too. It is an 80 x 114 um block at the pad edge of a GPIO slot, with eight NMOS and eight PMOS hv fingers, an NWell ballast bridge in series with each drain, P+ island diodes as large as the kit's pad diode, and IOVDD-level gate drivers that break before they make. Its output path is sized for the 16 mA DC current of the kit's sg13g2_IOPadOut16mA, from which its generator sizes every conductor. A klayout.db generator draws it with the kit's device PCells, and it has a LEF view. The project's own NWell LVS compares it with its CDL and writes its own netlist, which also holds the wiring capacitance that Magic extracts from a copy of the layout without the bridge wells, and a ballast check measures each finger's ballast at every corner. It has a three-state Liberty view at every corner and a Verilog model, both from ngspice runs on that own netlist, and two own checks stand in for signoff's logic and arcs checks, which cannot simulate its bridges. Its toggle, Z-state and drive benches run at every corner on that own netlist through the project's spec runner, beside the kit's sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA, and its datasheet gives their figures (Driver block kuio_drv_npbal, section Benches).
 
 The other cells, benches, studies and bank parts of the plan are described in Planned cells and parts. The findings of the plan's review, and how each is covered, are in Design review.
 
